@@ -1,0 +1,26 @@
+# velt
+SIGNOFF ?= signoff
+CONFIG := signoff/velt.toml
+PYTHON ?= python3
+
+.PHONY: deps tables tran noise test
+
+deps:
+	$(PYTHON) -m pip install -q -r requirements.txt
+
+tables:
+	$(PYTHON) scripts/tables.py
+
+tran: deps
+	$(SIGNOFF) sim $(CONFIG) staircase --corner typ
+	$(PYTHON) scripts/plot.py staircase build/signoff/velt.sim.staircase/spec/staircase/typ docs/staircase.png
+
+noise: deps
+	$(SIGNOFF) sim $(CONFIG) noisecurve --corner typ
+	$(PYTHON) scripts/plot.py noisecurve build/signoff/velt.sim.noisecurve/spec/noisecurve/typ docs/noise.png
+
+test: deps
+	$(PYTHON) -m pytest -q tests
+	$(SIGNOFF) run $(CONFIG); status=$$?; \
+	echo "== signoff/pending: what is not met or not built"; cat signoff/pending; \
+	exit $$status

@@ -1,0 +1,94 @@
+import math
+import pathlib
+
+import pytest
+
+import settle
+
+CASES = pathlib.Path(__file__).parent / "cases"
+
+
+def exponential(start, final, tau, t0=1e-6, end=11e-6, points=4000):
+    times = [end * i / (points - 1) for i in range(points)]
+    values = [start if t < t0 else final + (start - final) * math.exp(-(t - t0) / tau) for t in times]
+    return times, values
+
+
+def write(tmp_path, times, values, name="trace.dat"):
+    path = tmp_path / name
+    path.write_text("".join(f" {t:.9e}  {v:.9e}\n" for t, v in zip(times, values)))
+    return path
+
+
+def test_rising_exponential_known_answer():
+    times, values = exponential(0.5, 2.5, 0.2e-6)
+    band = 1.953125e-3
+    expected = 0.2e-6 * math.log(2.0 / band)
+    assert settle.settling_time(times, values, 1e-6, band) == pytest.approx(expected, rel=0.01)
+
+
+def test_falling_exponential_known_answer():
+    times, values = exponential(2.5, 0.5, 0.3e-6)
+    band = 1.953125e-3
+    expected = 0.3e-6 * math.log(2.0 / band)
+    assert settle.settling_time(times, values, 1e-6, band) == pytest.approx(expected, rel=0.01)
+
+
+def test_twice_the_time_constant_doubles_the_answer():
+    band = 1e-3
+    fast = settle.settling_time(*exponential(0.5, 2.5, 0.1e-6), 1e-6, band)
+    slow = settle.settling_time(*exponential(0.5, 2.5, 0.2e-6), 1e-6, band)
+    assert slow / fast == pytest.approx(2.0, rel=0.01)
+
+
+def test_late_excursion_counts():
+    times, values = exponential(0.5, 2.5, 0.1e-6)
+    values = [v + (5e-3 if 3.0e-6 <= t <= 3.1e-6 else 0.0) for t, v in zip(times, values)]
+    assert settle.settling_time(times, values, 1e-6, 2e-3) == pytest.approx(2.1e-6, abs=0.01e-6)
+
+
+def test_ringing_trace_never_settles():
+    times = [11e-6 * i / 3999 for i in range(4000)]
+    values = [1.5 + (0.1 * math.sin(2 * math.pi * 1e6 * t) if t > 1e-6 else 0.0) for t in times]
+    with pytest.raises(settle.TraceError, match="never settles"):
+        settle.settling_time(times, values, 1e-6, 2e-3, final_time=10.9e-6)
+
+
+def test_slow_ramp_never_settles():
+    times, values = exponential(0.5, 2.5, 5e-6)
+    with pytest.raises(settle.TraceError, match="never settles"):
+        settle.settling_time(times, values, 1e-6, 2e-3, final_time=11e-6)
+
+
+def test_cli_prints_figure(tmp_path, capsys):
+    path = write(tmp_path, *exponential(0.5, 2.5, 0.2e-6))
+    assert settle.main(["--t0", "1e-6", "--band", "1.953125e-3", str(path)]) == 0
+    out = capsys.readouterr().out
+    value = float(out.split("settle_us = ")[1].split()[0])
+    assert value == pytest.approx(0.2 * math.log(2.0 / 1.953125e-3), rel=0.01)
+
+
+def test_cli_reads_run_folder(tmp_path, capsys, monkeypatch):
+    write(tmp_path, *exponential(0.5, 2.5, 0.2e-6), name="step.dat")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert settle.main(["--t0", "1e-6", "--band", "2e-3", "--name", "down_us", "step.dat"]) == 0
+    assert "down_us = " in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("case", ["empty.txt", "trace_one_column.dat", "garbled.txt", "absent.dat"])
+def test_bad_inputs_fail(case, capsys):
+    assert settle.main(["--t0", "0", "--band", "1e-3", str(CASES / case)]) == 2
+    assert "settle_us" not in capsys.readouterr().out
+
+
+def test_time_running_backwards_raises(tmp_path):
+    path = tmp_path / "back.dat"
+    path.write_text("0 1\n2e-6 1\n1e-6 1\n3e-6 1\n")
+    with pytest.raises(settle.TraceError, match="backwards"):
+        settle.read_trace(str(path))
+
+
+def test_edge_outside_record_raises():
+    times, values = exponential(0.5, 2.5, 0.2e-6)
+    with pytest.raises(settle.TraceError, match="outside"):
+        settle.settling_time(times, values, 20e-6, 1e-3)
