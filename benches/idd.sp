@@ -48,10 +48,10 @@ meas tran nr_1023 avg v(xdut.xa.xbias.nr) from=54u to=55u
 
 * print only while the bias runs
 foreach c 0 512 1023
-  let ibias_ua = nr_$c/RNR_OHM*1e6
+  let ibias_ua = nr_$c/33e3*1e6
   let idd_ua = -(ivdd_$c + ivddd_$c)*1e6
   echo "code $c: ibias_ua $&ibias_ua"
-  if (ibias_ua > IBIAS_LO) & (ibias_ua < IBIAS_HI)
+  if (ibias_ua gt 1.25) and (ibias_ua lt 5)
     echo "idd_ua = $&idd_ua"
   else
     echo "code $c: bias not running, no figure"

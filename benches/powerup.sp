@@ -32,7 +32,7 @@ foreach order 0 1
   meas tran foot_max max v(xdut.xa.xcomp.foot) from=70u to=80u
   meas tran foot_min min v(xdut.xa.xcomp.foot) from=70u to=80u
   let err_lsb = (vcap_end - (0.5 + 512*lsb))/lsb
-  let ibias_ua = nr_end/RNR_OHM*1e6
+  let ibias_ua = nr_end/33e3*1e6
   let foot_ripple_mv = 1000*(foot_max - foot_min)
   if $order = 0
     echo "up_iref_peak_ma = $&iref_peak_ma"

@@ -17,8 +17,8 @@ xm2c vp vn nr vss sg13_hv_nmos w=8u l=4u ng=1 as=3.04p ad=3.04p ps=16.76u pd=16.
 xm2d vp vn nr vss sg13_hv_nmos w=8u l=4u ng=1 as=3.04p ad=3.04p ps=16.76u pd=16.76u
 
 * master resistor, nr to vss
-* 2u wide rppd: ~130 ohm/um, sets gm of the 4x pair to ~1/R
-xrm nr vss vss rppd w=2u l=250u
+* 2u x 254u rppd, 33.0 kohm at typ: sets the 4x pair's gm to ~1/R and ~2.6 uA a branch
+xrm nr vss vss rppd w=2u l=254u
 
 * start-up
 * 0.5u/50u pull-up: a few hundred nA while the master is off, then held low by xs2

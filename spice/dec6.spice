@@ -1,9 +1,9 @@
 * velt 6-bit tap decoder
 
 * pass one input while on is high
-* nmos 8u/0.6u and pmos 16u/0.5u: 1.13 kohm worst over 0.5..2.5 V at ss, 3.0 V, 85 C,
-* so six in series stay under 8 kohm at mid-rail at both slow corners (tables/tg_ron.csv);
-* pmos twice as wide to balance the upper half of the range, where the nmos is nearly off
+* nmos 8u/0.6u and pmos 16u/0.5u: 1.10 kohm worst over 0.5..2.5 V at ss, 3.0 V, 85 C
+* (tables/tg_ron.csv), so six in series stay under 8 kohm at both slow corners;
+* pmos twice as wide to carry the upper half of the range, where the nmos is nearly off
 .subckt dec6_gate a z on onb vdd vss
 xmn a on z vss sg13_hv_nmos w=8u l=0.6u ng=1 as=3.04p ad=3.04p ps=16.76u pd=16.76u
 xmp a onb z vdd sg13_hv_pmos w=16u l=0.5u ng=1 as=6.08p ad=6.08p ps=32.76u pd=32.76u

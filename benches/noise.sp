@@ -1,0 +1,40 @@
+* velt output noise, quiet mode
+.include ../spice/velt_analog.spice
+.include supplies.inc
+.include codes.inc
+.param code=512 mode=0 cload=10p
+
+* macro and varactor load
+* The 0 V source under cload is the noise analysis' input: silent, and it moves no node.
+xdut vdd vddd 0 vrefh vrefl d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 mode out velt_analog
+rload out vcap 1k
+cload vcap cground {cload}
+vnoise cground 0 dc 0 ac 1
+
+.control
+set numdgt=10
+op
+
+* running checks
+let ibias_ua = v(xdut.xa.xbias.nr)/33e3*1e6
+let foot_pct = 100*(v(xdut.xa.xcomp.foot) - v(vrefl))/(v(vrefh) - v(vrefl))
+let out_mv = 1000*(v(out) - v(xdut.xa.dac))
+let alive = (ibias_ua gt 1.25) & (ibias_ua lt 5) & (abs(foot_pct) lt 5) & (abs(out_mv) lt 5)
+echo "ibias_ua $&ibias_ua foot_pct $&foot_pct out_mv $&out_mv"
+
+* density at 100 kHz, the 41st point of 20 a decade from 1 kHz
+noise v(vcap) vnoise dec 20 1k 1meg
+setplot op1
+let vn_nv = 1e9*noise1.onoise_spectrum[40]
+let f_ok = abs(noise1.frequency[40] - 1e5) lt 1
+let vint_uv = 1e6*noise2.onoise_total
+
+* figures only while the circuit runs
+if alive & f_ok
+  echo "vn_100k_nv = $&vn_nv"
+  echo "vn_int_uv = $&vint_uv"
+else
+  echo "running checks fail, no figure"
+end
+.endc
+.end

@@ -1,0 +1,59 @@
+* velt buffer loop gain in place
+.include ../spice/velt_analog.spice
+.include supplies.inc
+.include codes.inc
+.param code=0 mode=1 cload=10p
+
+* open macro; the AC source sits between out and the buffer's gate input fb
+xdut vdd vddd 0 vrefh vrefl d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 mode out fb velt_open
+vinject fb out dc 0 ac 1
+rload out vcap 1k
+cload vcap 0 {cload}
+
+.control
+set numdgt=10
+foreach c 0 512 1023
+  alterparam code = $c
+  reset
+  op
+
+  * running checks
+  let ibias_ua = v(xdut.xbias.nr)/33e3*1e6
+  let foot_pct = 100*(v(xdut.xcomp.foot) - v(vrefl))/(v(vrefh) - v(vrefl))
+  let out_mv = 1000*(v(out) - v(xdut.dac))
+  let alive = (ibias_ua gt 1.25) & (ibias_ua lt 5) & (abs(foot_pct) lt 5) & (abs(out_mv) lt 5)
+  echo "code $c: ibias_ua $&ibias_ua foot_pct $&foot_pct out_mv $&out_mv"
+  set alive = $&alive
+
+  * loop gain T = -out/fb
+  ac dec 40 10 1g
+  let gain_db = db(-v(out)/v(fb))
+  let phase_deg = 180/pi*cph(-v(out)/v(fb))
+
+  * first crossing of 0 dB from above, interpolated
+  let n = length(gain_db)
+  let k = 0
+  let found = 0
+  let pm = 0
+  let fc = 0
+  while k lt n - 1
+    if (found eq 0) & (gain_db[k] ge 0) & (gain_db[k+1] lt 0)
+      let share = gain_db[k]/(gain_db[k] - gain_db[k+1])
+      let pm = 180 + phase_deg[k] + share*(phase_deg[k+1] - phase_deg[k])
+      let fc = frequency[k]*(frequency[k+1]/frequency[k])^share
+      let found = 1
+    end
+    let k = k + 1
+  end
+  let dc_gain_db = gain_db[0]
+  echo "code $c: dc_gain_db $&dc_gain_db crossover_hz $&fc"
+
+  * figure only while the circuit runs and the loop crosses over
+  if $alive & (found eq 1)
+    echo "pm_deg = $&pm"
+  else
+    echo "code $c: running checks fail or no crossover, no figure"
+  end
+end
+.endc
+.end

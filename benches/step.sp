@@ -1,0 +1,67 @@
+* velt full-scale step, fast mode
+.include ../spice/velt_analog.spice
+.include supplies.inc
+.param up=1 cload=50p
+.param low={vddd*(1-up)} high={vddd*up}
+
+* all ten code pins edge together at 2 us, 1 ns, through 1 kohm
+vd9 d9_src 0 pwl(0 {low} 2u {low} 2.001u {high})
+vd8 d8_src 0 pwl(0 {low} 2u {low} 2.001u {high})
+vd7 d7_src 0 pwl(0 {low} 2u {low} 2.001u {high})
+vd6 d6_src 0 pwl(0 {low} 2u {low} 2.001u {high})
+vd5 d5_src 0 pwl(0 {low} 2u {low} 2.001u {high})
+vd4 d4_src 0 pwl(0 {low} 2u {low} 2.001u {high})
+vd3 d3_src 0 pwl(0 {low} 2u {low} 2.001u {high})
+vd2 d2_src 0 pwl(0 {low} 2u {low} 2.001u {high})
+vd1 d1_src 0 pwl(0 {low} 2u {low} 2.001u {high})
+vd0 d0_src 0 pwl(0 {low} 2u {low} 2.001u {high})
+vmode mode_src 0 {vddd}
+rd9 d9_src d9 1k
+rd8 d8_src d8 1k
+rd7 d7_src d7 1k
+rd6 d6_src d6 1k
+rd5 d5_src d5 1k
+rd4 d4_src d4 1k
+rd3 d3_src d3 1k
+rd2 d2_src d2 1k
+rd1 d1_src d1 1k
+rd0 d0_src d0 1k
+rmode mode_src mode 1k
+
+* macro and varactor load
+xdut vdd vddd 0 vrefh vrefl d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 mode out velt_analog
+rload out vcap 1k
+cload vcap 0 {cload}
+
+.control
+set numdgt=10
+save v(vcap) v(out) v(xdut.xa.dac) v(xdut.xa.xbias.nr) v(xdut.xa.xcomp.foot) v(vrefh) v(vrefl)
+foreach dir 1 0
+  alterparam up = $dir
+  reset
+  tran 2n 12u
+
+  * running checks on the start, just before the edge
+  meas tran nr_start find v(xdut.xa.xbias.nr) at=1.9u
+  meas tran foot_start find v(xdut.xa.xcomp.foot) at=1.9u
+  meas tran out_start find v(out) at=1.9u
+  meas tran dac_start find v(xdut.xa.dac) at=1.9u
+  let ibias_ua = nr_start/33e3*1e6
+  let foot_pct = 100*(foot_start - 0.5)/2
+  let out_mv = 1000*(out_start - dac_start)
+  let alive = (ibias_ua gt 1.25) & (ibias_ua lt 5) & (abs(foot_pct) lt 5) & (abs(out_mv) lt 5)
+  echo "up $dir: ibias_ua $&ibias_ua foot_pct $&foot_pct out_mv $&out_mv"
+
+  * traces for the settling extractor, only from a running start
+  if alive & ($dir eq 1)
+    wrdata step.dat v(vcap)
+  end
+  if alive & ($dir eq 0)
+    wrdata down.dat v(vcap)
+  end
+  if alive eq 0
+    echo "up $dir: running checks fail, no trace"
+  end
+end
+.endc
+.end

@@ -1,0 +1,3 @@
+# Design failures
+
+Each entry is a design failure met while building velt: what failed, its cause and its fix.
