@@ -1,107 +1,110 @@
-* velt carry dnl
+* velt carry DNL at the buffer input: the whole macro stepped through the carry codes
 .include ../spice/velt_analog.spice
+.include supplies.inc
+.param cload=50p tslot=2u
 
-.param cload=50p
+* reltol 1e-3 in place of the project's 1e-4: 2.5 times faster, and the carry DNL moved by
+* 0.0015 LSB at most between the two (typ, sample 1, codes 0 to 880); the KLU solver runs the
+* transient about 1.6 times faster than the default one (it is not used where .noise runs)
+.option reltol=1e-3 klu
 
-* supplies and references
-vdd vdd 0 {vdd}
-vddd vddd 0 {vddd}
-vrh refh 0 2.5
-rrh refh vrefh 100
-vrl refl 0 0.5
-rrl refl vrefl 100
+* One transient visits, one slot of tslot each: code 0, then 15 16 31 32 ... 1007 1008, then 1023.
+* The upper six bits count floor(t / 2 tslot); the lower four are high in every other slot.
+* Code pins at the corner's vddd through 1 kohm, 1 ns edges, fast mode. Most runs stop at a code
+* edge with "timestep too small" (docs/failures.md, F3 and F5); such a run writes no code and fails.
+vd0 d0_src 0 pulse(0 {vddd} {tslot} 1n 1n {tslot-1n} {2*tslot})
+vd1 d1_src 0 pulse(0 {vddd} {tslot} 1n 1n {tslot-1n} {2*tslot})
+vd2 d2_src 0 pulse(0 {vddd} {tslot} 1n 1n {tslot-1n} {2*tslot})
+vd3 d3_src 0 pulse(0 {vddd} {tslot} 1n 1n {tslot-1n} {2*tslot})
+vd4 d4_src 0 pulse(0 {vddd} {2*tslot} 1n 1n {2*tslot-1n} {4*tslot})
+vd5 d5_src 0 pulse(0 {vddd} {4*tslot} 1n 1n {4*tslot-1n} {8*tslot})
+vd6 d6_src 0 pulse(0 {vddd} {8*tslot} 1n 1n {8*tslot-1n} {16*tslot})
+vd7 d7_src 0 pulse(0 {vddd} {16*tslot} 1n 1n {16*tslot-1n} {32*tslot})
+vd8 d8_src 0 pulse(0 {vddd} {32*tslot} 1n 1n {32*tslot-1n} {64*tslot})
+vd9 d9_src 0 pulse(0 {vddd} {64*tslot} 1n 1n {64*tslot-1n} {128*tslot})
+vmode mode_src 0 {vddd}
+rd9 d9_src d9 1k
+rd8 d8_src d8 1k
+rd7 d7_src d7 1k
+rd6 d6_src d6 1k
+rd5 d5_src d5 1k
+rd4 d4_src d4 1k
+rd3 d3_src d3 1k
+rd2 d2_src d2 1k
+rd1 d1_src d1 1k
+rd0 d0_src d0 1k
+rmode mode_src mode 1k
 
-* code and mode inputs through 1 kohm, fast mode
-vd9 s9 0 0
-vd8 s8 0 0
-vd7 s7 0 0
-vd6 s6 0 0
-vd5 s5 0 0
-vd4 s4 0 0
-vd3 s3 0 0
-vd2 s2 0 0
-vd1 s1 0 0
-vd0 s0 0 0
-vmode smode 0 {vddd}
-rd9 s9 d9 1k
-rd8 s8 d8 1k
-rd7 s7 d7 1k
-rd6 s6 d6 1k
-rd5 s5 d5 1k
-rd4 s4 d4 1k
-rd3 s3 d3 1k
-rd2 s2 d2 1k
-rd1 s1 d1 1k
-rd0 s0 d0 1k
-rmode smode mode 1k
-
+* macro and varactor load
 xdut vdd vddd 0 vrefh vrefl d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 mode out velt_analog
-
-* load, varactor stand-in
 rload out vcap 1k
-cl vcap 0 {cload}
+cload vcap 0 {cload}
 
 .control
 set numdgt=12
 set dot = "."
 set exponent = "e-3"
 shell rm -f carry.txt
+save v(xdut.xa.dac) v(out) v(xdut.xa.xbias.nr) v(xdut.xa.xcomp.foot)
 
-* read the code level; keep it as a variable, since each op starts a new plot
-op
-let level = v(vddd)
-set level = $&level
+* the slot length, equal to .param tslot, kept as a vector for the sample times
+let tslot = 2e-6
+let tstop = 128 * tslot
+tran 20n $&tstop 0 200n
+let tend = time[length(time) - 1]
+let complete = tend gt (tstop - 1e-9)
+if complete eq 0
+  echo "transient stopped at $&tend s: no code is written"
+end
 
-* set the bias cell's master resistor and nominal current
-set rmaster = 33.0e3
-set inominal = 2.5e-6
-
-* run the end codes, then each carry pair 16k-1, 16k
-foreach code 0 1023 15 16 31 32 47 48 63 64 79 80 95 96 111 112 127 128 143 144 159 160 175 176 191 192 207 208 223 224 239 240 255 256 271 272 287 288 303 304 319 320 335 336 351 352 367 368 383 384 399 400 415 416 431 432 447 448 463 464 479 480 495 496 511 512 527 528 543 544 559 560 575 576 591 592 607 608 623 624 639 640 655 656 671 672 687 688 703 704 719 720 735 736 751 752 767 768 783 784 799 800 815 816 831 832 847 848 863 864 879 880 895 896 911 912 927 928 943 944 959 960 975 976 991 992 1007 1008
-
-  * set the code bits
-  foreach bit 9 8 7 6 5 4 3 2 1 0
-    let weight = 2^$bit
-    let value = $level * (floor($code / weight) - 2 * floor($code / (2 * weight)))
-    alter vd$bit dc = $&value
+* running checks at the end of every slot; a slot that fails them writes no line, so dnl.py
+* finds the code missing and the run fails. The window is wide enough that buffer offset
+* from mismatch cannot trip it (|out - dac| < 50 mV).
+let slot = 0
+let failed = 0
+while slot lt 128
+  let at = (slot + 1) * tslot - 10e-9
+  let s = slot - 1
+  let code = 0
+  if slot gt 0
+    let code = 16 * floor((s + 1) / 2) + 15 * (1 - (s - 2 * floor(s / 2)))
   end
-  op
+  meas tran vdac find v(xdut.xa.dac) at=$&at
+  meas tran vout find v(out) at=$&at
+  meas tran vnr find v(xdut.xa.xbias.nr) at=$&at
+  meas tran vfoot find v(xdut.xa.xcomp.foot) at=$&at
+  let ibias_ua = vnr / 33e3 * 1e6
+  let foot_pct = 100 * (vfoot - 0.5) / 2
+  let out_mv = 1000 * (vout - vdac)
+  let alive = (ibias_ua gt 1.25) and (ibias_ua lt 5) and (abs(foot_pct) lt 5) and (abs(out_mv) lt 50)
 
-  * check bias, sense and buffer before the code counts
-  let imaster_ratio = v(xdut.xa.xbias.nr) / $rmaster / $inominal
-  let foot_error = v(xdut.xa.xcomp.foot) - v(vrefl)
-  let out_error = v(out) - v(xdut.xa.dac)
-  let vdac = v(xdut.xa.dac)
-
-  * spell vdac to the nanovolt, since echo rounds to six digits
+  * spell vdac to the nanovolt, since echo gives six significant digits
   let millivolts = floor(vdac * 1e3)
-  let micro = floor((vdac * 1e3 - millivolts) * 1e3)
-  let nano = floor(((vdac * 1e3 - millivolts) * 1e3 - micro) * 1e3)
-  set mvtext = "$&millivolts"
-  set microtext = "$&micro"
-  if micro < 100
-    set microtext = "0$&micro"
-  end
-  if micro < 10
-    set microtext = "00$&micro"
-  end
+  let nano = floor((vdac * 1e3 - millivolts) * 1e6)
   set nanotext = "$&nano"
-  if nano < 100
+  if nano lt 100000
     set nanotext = "0$&nano"
   end
-  if nano < 10
+  if nano lt 10000
     set nanotext = "00$&nano"
   end
-  echo "check $code imaster_ratio $&imaster_ratio foot_error $&foot_error out_error $&out_error"
-  if imaster_ratio > 0.5
-    if imaster_ratio < 2
-      if abs(foot_error) < 0.1
-        if abs(out_error) < 0.05
-          echo "$code $mvtext$dot$microtext$nanotext$exponent" >> carry.txt
-        end
-      end
-    end
+  if nano lt 1000
+    set nanotext = "000$&nano"
   end
+  if nano lt 100
+    set nanotext = "0000$&nano"
+  end
+  if nano lt 10
+    set nanotext = "00000$&nano"
+  end
+  if alive and complete
+    echo "$&code $&millivolts$dot$nanotext$exponent" >> carry.txt
+  else
+    echo "code $&code: running checks fail: ibias_ua $&ibias_ua foot_pct $&foot_pct out_mv $&out_mv"
+    let failed = failed + 1
+  end
+  let slot = slot + 1
 end
+echo "carry slots failing the running checks: $&failed"
 .endc
 .end

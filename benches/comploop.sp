@@ -42,10 +42,6 @@ cload vcap 0 {cload}
 * voltage injection into the amplifier's gate, closed at dc
 vinj sense foot dc 0 ac 1
 
-* 1 Tohm from every node to ground: 2.5 pA against the 0.49 uA replica current; without it the
-* fast_cold operating point of the whole macro stalls on a singular matrix in the replica string
-.option rshunt=1e12
-
 .control
 set numdgt=10
 op

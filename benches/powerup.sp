@@ -3,6 +3,10 @@
 .include codes.inc
 .param code=512 mode=1 order=0
 
+* charge tolerance 1e-18 C in place of 1e-14: with the default, ngspice stopped the slow_cold
+* run with "timestep too small" at a code pin while vdd ramps (docs/failures.md, F4)
+.option chgtol=1e-18
+
 * supplies and references ramped in 10 us and 5 us; order 0 brings vdd first, order 1 the references
 .param tsupply={1u + 19u*order} treference={15u - 14u*order}
 vvdd vdd 0 pwl(0 0 {tsupply} 0 {tsupply + 10u} {vdd})

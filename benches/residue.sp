@@ -120,10 +120,6 @@ xdut vdd vddd 0 vrefh vrefl d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 mode out velt_probe
 rload out vcap 1k
 cload vcap 0 {cload}
 
-* 1 Tohm from every node to ground: 2.5 pA against the 0.49 uA replica current; without it the
-* fast_cold operating point of the whole macro stalls on a singular matrix in the replica string
-.option rshunt=1e12
-
 .control
 set numdgt=10
 foreach m 0 1

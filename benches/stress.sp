@@ -20,7 +20,8 @@ foreach m 0 1
     alterparam mode = $m
     reset
     op
-    show all > stress_m$m-c$c.txt
+    set file = stress_m{$m}_c{$c}.txt
+    show all > $file
   end
 end
 .endc

@@ -1,3 +1,76 @@
 # Design failures
 
-Each entry is a design failure met while building velt: what failed, its cause and its fix.
+Each entry is a design failure met while building velt: what failed, its cause and its fix. The
+notes of the block work kept in the helpers' run folders were lost with those folders; the entries
+below are those whose record survives, and each names where it was seen.
+
+## F1: the whole macro's operating point takes a gmin ramp at every code
+
+- What failed: the first carry-DNL bench set the code bits with `alter` and solved `op` for each of
+  the 128 carry codes and both ends. Each solution fell back to dynamic gmin stepping (about 3000
+  iterations, 20 to 40 s at typ), so one mismatch sample took about 40 minutes, and the row's 30
+  samples at four corners could not run in CI's two hours. The same held for a `.dc` sweep of the
+  code (the first transfer bench: about 20 s per code).
+- Cause: from the previous code's solution, Newton has to flip the cross-coupled level shifters
+  and move the buffer's loop at once; it does not converge from there and restarts the ramp.
+- Fix: the carry-DNL and transfer benches step the code in one transient from a single operating
+  point, and sample each code at the end of its slot (carry DNL: attempt 1 of its run time, see F3).
+
+## F2: singular matrix in the replica string
+
+- What failed: at fast_cold (comploop, residue) and in one typ mismatch sample of the offset bench
+  (sample 19), the operating point reported a singular matrix at a node of the replica string and
+  stalled in gmin stepping for over six minutes.
+- Cause: the replica is 1024 rppd units in series (each with the kit's internal nodes) with its only
+  path to ground through the sense device; the pivots along the chain fall below the solver's
+  threshold.
+- Fix: `rshunt=1e12` in the configuration's spice options for every bench: 2.5 pA against the
+  0.49 uA replica current.
+
+## F3: the carry-DNL transient stops while several code bits switch at once
+
+- What failed: the transient carry-DNL bench (one slot per code, all code bits switching at the
+  same instant) stopped with "timestep too small" (reported at node vrefh) a few nanoseconds into
+  a code edge: at 146 us in its first run at typ, at 226 us with reltol 1e-4, at 63 us with 1 us
+  slots; with 20 ns edges it stopped at the second to fourth edge every time.
+- Cause: found by cutting the deck down. It stopped the same with vrefh fed through 1 mohm, with
+  every rppd replaced by an ideal resistor, without comp, bias and buffer, and with reltol, vntol,
+  abstol, gmin, itl4, maxord, trtol, trap integration, KLU and a 20 ns step limit. The smallest
+  deck that stops is four level shifters driving the 4-bit channel decoder, with ideal inputs
+  (under a second at typ); one level shifter, or four driving capacitors, run 200 us of edges. With
+  the transmission gates' PMOS at L = 1 um (0.5 um in the design) two bits switching together run
+  through, four still stop at 49 us. With the bits switching 5 ns apart the small deck runs through
+  100 edges. The named node is only where the failed Newton step is reported.
+- Fix: not found. The deck checks that the transient reached its end and writes no code
+  otherwise, so dnl.py reports the missing codes and the run fails. A deck with bit k switching
+  k x 5 ns after bit 0 was tried on the whole macro (typ, slow_cold, slow_hot, fast_cold, two
+  samples each, 2026-12-24): no run finished within ten minutes, so it was not kept.
+
+## F4: the power-up transient stops at slow_cold
+
+- What failed: `signoff sim signoff/velt.toml powerup --corner slow_cold` (2026-12-24): ngspice
+  stopped at 7.18 us, while vdd ramps (about 2 V then) and vddd is at 0.7 V, with "timestep too
+  small" at code pin d8; the row powerup_state had no figure at that corner. It ran through at typ,
+  slow_hot and fast_cold. A 50 ns step limit or reltol 1e-3 stopped it the same way.
+- Cause: with the default charge tolerance (1e-14 C, some fF at a volt) the step control takes
+  steps too long for the level shifters' nodes while their supplies ramp; the stop is of the same
+  kind as F3.
+- Fix: the power-up deck sets chgtol=1e-18; `signoff sim signoff/velt.toml powerup` then runs at all
+  four corners (error -0.013 to +0.104 LSB, 2026-12-24).
+
+## F5: the carry-DNL row does not complete
+
+- What failed: the runs of the transient bench (F3) that went through give -0.0098..+0.0079 LSB
+  (typ, sample 1) and -0.0131..+0.0080 LSB (slow_cold, sample 1), far inside +-0.5 LSB, but of fourteen
+  full runs (typ samples 1 and 2, slow_cold and fast_cold sample 1; 0.1 ns and 1 ns edges; the
+  Sparse and KLU solvers; reltol 1e-4 and 1e-3; chgtol 1e-14 and 1e-18) two went through, and one run takes 5 to 10
+  minutes, so the row's 120 runs (30 samples at four corners) do not fit CI's two hours on eight
+  cores.
+- Cause: the stop of F3, and the length of one transient through 128 codes of the whole macro
+  (the 1024-unit replica string alone is about a third of it).
+- Attempts: (1) `op` for each code (F1): 40 minutes a sample; (2) one transient through the codes
+  (F3): stops at an edge; (3) reltol 1e-3 (0.0015 LSB from reltol 1e-4), the KLU solver (2.5 and
+  1.6 times faster), 0.1 ns edges, a charge tolerance of 1e-18 C: still stops; (4) bits switched
+  5 ns apart: no run finished in ten minutes.
+- Status: in CI each run is cut at two minutes, and the row stays on the pending list with the
+  figures above.
