@@ -41,6 +41,14 @@ below are those whose record survives, and each names where it was seen.
   the transmission gates' PMOS at L = 1 um (0.5 um in the design) two bits switching together run
   through, four still stop at 49 us. With the bits switching 5 ns apart the small deck runs through
   100 edges. The named node is only where the failed Newton step is reported.
+- Root cause (found after the CI run of commit 0a91ecd was started, on the small deck and on the
+  12-slot macro deck, with a copy of the kit's model files outside the project): the kit's hv PMOS
+  card has impact ionization on (PSP switch swimpact = 1). With it off in the PMOS card alone, the
+  small deck runs 200 us of four-bit edges; with it off in both hv cards the 12-slot macro deck runs
+  all its slots; with it off in the NMOS card alone the small deck still stops (at 63 us). The kit's models are not the project's to
+  change, so the way out is in the circuit: longer transmission-gate PMOS (2 um: stops at 104 us),
+  weaker bit-line drivers (stops at 24 us) and both (stops at 160 us) only delay the stop. This is
+  for the next issue, which closes corners and mismatch.
 - Fix: not found. The deck checks that the transient reached its end and writes no code
   otherwise, so dnl.py reports the missing codes and the run fails. A deck with bit k switching
   k x 5 ns after bit 0 was tried on the whole macro (typ, slow_cold, slow_hot, fast_cold, two
