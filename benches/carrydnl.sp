@@ -4,7 +4,8 @@
 .param cload=50p tslot=2u
 
 * reltol 1e-3 in place of the project's 1e-4: 2.5 times faster, and the carry DNL moved by
-* 0.0015 LSB at most between the two (typ, sample 1, codes 0 to 880); the KLU solver runs the
+* 0.0015 LSB at most between the two (typ, sample 1, codes 0 to 880; ngspice on the
+* deck that signoff sim wrote, 2026-12-24); the KLU solver runs the
 * transient about 1.6 times faster than the default one (it is not used where .noise runs)
 .option reltol=1e-3 klu
 
@@ -55,12 +56,14 @@ let tend = time[length(time) - 1]
 let complete = tend gt (tstop - 1e-9)
 if complete eq 0
   echo "transient stopped at $&tend s: no code is written"
+  let slot = 128
+else
+  let slot = 0
 end
 
 * running checks at the end of every slot; a slot that fails them writes no line, so dnl.py
 * finds the code missing and the run fails. The window is wide enough that buffer offset
-* from mismatch cannot trip it (|out - dac| < 50 mV).
-let slot = 0
+* from mismatch cannot trip it (|out - dac| < 50 mV). A stopped transient skips the loop.
 let failed = 0
 while slot lt 128
   let at = (slot + 1) * tslot - 10e-9
@@ -97,7 +100,7 @@ while slot lt 128
   if nano lt 10
     set nanotext = "00000$&nano"
   end
-  if alive and complete
+  if alive
     echo "$&code $&millivolts$dot$nanotext$exponent" >> carry.txt
   else
     echo "code $&code: running checks fail: ibias_ua $&ibias_ua foot_pct $&foot_pct out_mv $&out_mv"

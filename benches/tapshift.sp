@@ -73,7 +73,6 @@ vrefl_twin refl_twin_src 0 0.5
 rrefl_twin refl_twin_src refl_twin 100
 xtwin refh_twin refl_twin u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15 u16 u17 u18 u19 u20 u21 u22 u23 u24 u25 u26 u27 u28 u29 u30 u31 u32 u33 u34 u35 u36 u37 u38 u39 u40 u41 u42 u43 u44 u45 u46 u47 u48 u49 u50 u51 u52 u53 u54 u55 u56 u57 u58 u59 u60 u61 u62 u63 0 gstring
 
-
 .control
 set numdgt=10
 let lsb = 2/1024

@@ -71,6 +71,8 @@ not met or not built):
 
 `make noise` plots the output noise density at code 512 in both modes (`docs/noise.png`), and
 `make tables` rebuilds the sizing tables in `tables/` from ngspice sweeps.
+The two committed plots were made by `make tran` and `make noise` at the typical corner on
+2026-12-24, from the circuit and benches of commit 0a91ecd.
 
 ## Tools
 

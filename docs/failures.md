@@ -10,16 +10,20 @@ below are those whose record survives, and each names where it was seen.
   the 128 carry codes and both ends. Each solution fell back to dynamic gmin stepping (about 3000
   iterations, 20 to 40 s at typ), so one mismatch sample took about 40 minutes, and the row's 30
   samples at four corners could not run in CI's two hours. The same held for a `.dc` sweep of the
-  code (the first transfer bench: about 20 s per code).
-- Cause: from the previous code's solution, Newton has to flip the cross-coupled level shifters
-  and move the buffer's loop at once; it does not converge from there and restarts the ramp.
-- Fix: the carry-DNL and transfer benches step the code in one transient from a single operating
-  point, and sample each code at the end of its slot (carry DNL: attempt 1 of its run time, see F3).
+  code (the transfer bench: about 20 s per code). Seen in the runs of the previous session with
+  `signoff sim ... --corner typ`; not timed again since.
+- Cause: not proven. From the previous code's solution Newton has to flip the cross-coupled level
+  shifters and move the buffer's loop at once; the stops of F3 point at the same devices.
+- Fix: the carry-DNL bench steps the code in one transient from a single operating point and
+  samples each code at the end of its slot (attempt 2 of F5). The transfer bench stays a `.dc`
+  sweep of 33 codes: one run at typ, 565 s (`signoff sim signoff/velt.toml transfer --corner typ`,
+  2026-12-24).
 
 ## F2: singular matrix in the replica string
 
-- What failed: at fast_cold (comploop, residue) and in one typ mismatch sample of the offset bench
-  (sample 19), the operating point reported a singular matrix at a node of the replica string and
+- What failed: at fast_cold in the comploop and residue benches (the block work of the previous
+  session, noted in those decks), and in typ mismatch sample 19 of the offset bench
+  (`signoff sim signoff/velt.toml offset --corner typ`, 2026-12-24), the operating point reported a singular matrix at a node of the replica string and
   stalled in gmin stepping for over six minutes.
 - Cause: the replica is 1024 rppd units in series (each with the kit's internal nodes) with its only
   path to ground through the sense device; the pivots along the chain fall below the solver's
@@ -29,8 +33,8 @@ below are those whose record survives, and each names where it was seen.
 
 ## F3: the carry-DNL transient stops while several code bits switch at once
 
-- What failed: the transient carry-DNL bench (one slot per code, all code bits switching at the
-  same instant) stopped with "timestep too small" (reported at node vrefh) a few nanoseconds into
+- What failed (ngspice run directly on decks that `signoff sim` wrote, typ, 2026-12-24): the
+  transient carry-DNL bench (one slot per code, all code bits switching at the same instant) stopped with "timestep too small" (reported at node vrefh) a few nanoseconds into
   a code edge: at 146 us in its first run at typ, at 226 us with reltol 1e-4, at 63 us with 1 us
   slots; with 20 ns edges it stopped at the second to fourth edge every time.
 - Cause: found by cutting the deck down. It stopped the same with vrefh fed through 1 mohm, with
@@ -68,7 +72,9 @@ below are those whose record survives, and each names where it was seen.
 
 ## F5: the carry-DNL row does not complete
 
-- What failed: the runs of the transient bench (F3) that went through give -0.0098..+0.0079 LSB
+- What failed (ngspice runs of 2026-12-24 on decks that `signoff sim` wrote, and
+  `signoff sim signoff/velt.toml carrydnl --corner typ --samples 2`): the runs of the transient
+  bench (F3) that went through give -0.0098..+0.0079 LSB
   (typ, sample 1) and -0.0131..+0.0080 LSB (slow_cold, sample 1), far inside +-0.5 LSB, but of fourteen
   full runs (typ samples 1 and 2, slow_cold and fast_cold sample 1; 0.1 ns and 1 ns edges; the
   Sparse and KLU solvers; reltol 1e-4 and 1e-3; chgtol 1e-14 and 1e-18) two went through, and one run takes 5 to 10
