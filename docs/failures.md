@@ -85,6 +85,11 @@ below are those whose record survives, and each names where it was seen.
 - Attempts: (1) `op` for each code (F1): 40 minutes a sample; (2) one transient through the codes
   (F3): stops at an edge; (3) reltol 1e-3 (0.0015 LSB from reltol 1e-4), the KLU solver (2.5 and
   1.6 times faster), 0.1 ns edges, a charge tolerance of 1e-18 C: still stops; (4) bits switched
-  5 ns apart: no run finished in ten minutes.
+  5 ns apart: no run finished in ten minutes; (5) a `.dc` sweep of the whole macro through the
+  128 codes, bits set by behavioural sources as in the transfer bench (ngspice run directly on a
+  deck that `signoff sim` wrote, typ, nominal devices, 2026-12-24): it went through, but 55 of its
+  128 points fell back to dynamic gmin stepping and the run took 23 minutes; the carry DNL of that
+  run is +0.0025..+0.0046 LSB. With the DC iteration limit itl2 raised to 1000, the first 25 points
+  took longer than the 4 minutes of the default, with as many gmin ramps, so it was stopped.
 - Status: in CI each run is cut at two minutes, and the row stays on the pending list with the
   figures above.
