@@ -34,7 +34,6 @@ cload vcap 0 {cload}
 
 .control
 set numdgt=10
-save v(vcap) v(out) v(xdut.xa.dac) v(xdut.xa.xbias.nr) v(xdut.xa.xcomp.foot)
 
 * cases: name, start code, code after the step, starting mode (1 fast)
 * The mid-step fast-to-quiet case takes a 16 LSB step: a larger one is still slewing at the
@@ -51,6 +50,9 @@ foreach name fq0 fq512 fq1023 qf0 qf512 qf1023 fqmid qfmid
   alterparam next = $&n
   alterparam first = $&m
   reset
+  * the save list is given after each reset: without it the eight transients kept every node,
+  * about 4 GB a run, and eight runs at once ran out of memory (fast_cold, 2026-12-24)
+  save v(vcap) v(out) v(xdut.xa.dac) v(xdut.xa.xbias.nr) v(xdut.xa.xcomp.foot)
   tran 2n 11u
 
   * running checks on the start, before the code step

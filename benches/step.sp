@@ -35,10 +35,11 @@ cload vcap 0 {cload}
 
 .control
 set numdgt=10
-save v(vcap) v(out) v(xdut.xa.dac) v(xdut.xa.xbias.nr) v(xdut.xa.xcomp.foot) v(vrefh) v(vrefl)
 foreach dir 1 0
   alterparam up = $dir
   reset
+  * the save list is given after each reset, which would otherwise leave every node saved
+  save v(vcap) v(out) v(xdut.xa.dac) v(xdut.xa.xbias.nr) v(xdut.xa.xcomp.foot) v(vrefh) v(vrefl)
   tran 2n 12u
 
   * running checks on the start, just before the edge

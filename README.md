@@ -37,6 +37,19 @@ stands in `signoff/pending`. Stretch rows gate nothing: the integrated noise is 
 limit at slow_hot, and the worst gate voltages at fast_cold (3.6 V) are over the 3.3 V rating, for
 the datasheet's exceptions.
 
+A later CI run, of commit 8c2b634 in a fresh clone with an empty HOME on 2026-12-24, took 119
+minutes and ended SIGNOFF FAIL: each figure it made equals the table's, but every run of the
+residue and mode-change benches stopped at signoff's default time-out of 30 minutes. The step and
+mode-change decks kept every node of their transients (their save list was set before the
+`reset` in their loops), about 4 GB a mode-change run, and one run was killed for want of memory
+when four ran at once. Both decks now set the list after each reset, and the tapshift, residue,
+transfer and mode-change benches allow 90 minutes a run. Then `signoff sim signoff/velt.toml
+residue` gave 0.0849 % at slow_cold (met at all four corners); `signoff sim signoff/velt.toml
+modechange` gave 1.0048, 1.2512 and 1.3084 us at typ, slow_cold and slow_hot with the deck before
+this change, and the changed deck gave 0.781 us at fast_cold (about 75 MB); `signoff sim
+signoff/velt.toml step --corner typ` with the changed deck gave 1.3018 us (all on 2026-12-24).
+A whole CI run with these changes has not been made.
+
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | global tap shift with the channel string connected and compensated, worst tap over all 64 positions; transistors | at most 0.25 | 0.027967 | LSB | fast_cold | 0.022596 | 0.027967 | met on the schematic |
