@@ -50,8 +50,8 @@ foreach name fq0 fq512 fq1023 qf0 qf512 qf1023 fqmid qfmid
   alterparam next = $&n
   alterparam first = $&m
   reset
-  * the save list is given after each reset: without it the eight transients kept every node,
-  * about 4 GB a run, and eight runs at once ran out of memory (fast_cold, 2026-12-24)
+  * the save list is given after each reset: set before it, every node was kept, about 4 GB a
+  * run, and the fast_cold run was killed for want of memory with eight runs at once (2026-12-24)
   save v(vcap) v(out) v(xdut.xa.dac) v(xdut.xa.xbias.nr) v(xdut.xa.xcomp.foot)
   tran 2n 11u
 
