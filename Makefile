@@ -13,11 +13,11 @@ tables:
 
 tran: deps
 	$(SIGNOFF) sim $(CONFIG) staircase --corner typ
-	$(PYTHON) scripts/plot.py staircase build/signoff/velt.sim.staircase/spec/staircase/typ docs/staircase.png
+	$(PYTHON) scripts/plot.py staircase build/signoff/velt.sim.staircase/spec/staircase/typ doc/staircase.png
 
 noise: deps
 	$(SIGNOFF) sim $(CONFIG) noisecurve --corner typ
-	$(PYTHON) scripts/plot.py noisecurve build/signoff/velt.sim.noisecurve/spec/noisecurve/typ docs/noise.png
+	$(PYTHON) scripts/plot.py noisecurve build/signoff/velt.sim.noisecurve/spec/noisecurve/typ doc/noise.png
 
 test: deps
 	$(PYTHON) -m pytest -q tests

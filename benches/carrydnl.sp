@@ -3,7 +3,10 @@
 .include supplies.inc
 .param mode=1
 
-* sweep index n = 0..127 gives codes 0, 15, 16, 31, 32 .. 1007, 1008, 1023
+* sweep index n = 0..127 gives codes 0, 15, 16, 31, 32 .. 1007, 1008, 1023. The sweep runs down
+* from code 1023, so that code 0 is reached from code 15: from a fresh operating point, or from
+* code 512, the operating point at code 0 can land on a false state with the buffer's output near
+* 2.4 V (fast_cold; design failures, F6)
 vindex index 0 0
 bcode code_in 0 v = 16*floor(floor(v(index)+0.5)/2) + 15*(1 - (floor(v(index)+0.5) - 1 - 2*floor((floor(v(index)+0.5) - 1)/2)))
 .include pathbits.inc
@@ -21,8 +24,8 @@ set exponent = "e-3"
 shell rm -f carry.txt
 save v(code_in) v(xdut.dac) v(out) v(xdut.xbias.nr) v(xdut.xcomp.foot) v(vrefh) v(vrefl)
 
-* step the codes, each point from the last
-dc vindex 0 127 1
+* step the codes down from 1023, each point from the last
+dc vindex 127 0 -1
 
 * running checks at every point; a point that fails them writes no line, so dnl.py finds the
 * code missing and the run fails. The output window is wide enough that buffer offset from

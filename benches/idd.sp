@@ -2,17 +2,19 @@
 .include ../spice/velt_analog.spice
 .include supplies.inc
 
-* code 0, then 512 at 20 us, then 1023 at 40 us, 1 ns edges through 1 kohm
-vd9 d9_src 0 pwl(0 0 20u 0 20.001u {vddd})
-vd8 d8_src 0 pwl(0 0 40u 0 40.001u {vddd})
-vd7 d7_src 0 pwl(0 0 40u 0 40.001u {vddd})
-vd6 d6_src 0 pwl(0 0 40u 0 40.001u {vddd})
-vd5 d5_src 0 pwl(0 0 40u 0 40.001u {vddd})
-vd4 d4_src 0 pwl(0 0 40u 0 40.001u {vddd})
-vd3 d3_src 0 pwl(0 0 40u 0 40.001u {vddd})
-vd2 d2_src 0 pwl(0 0 40u 0 40.001u {vddd})
-vd1 d1_src 0 pwl(0 0 40u 0 40.001u {vddd})
-vd0 d0_src 0 pwl(0 0 40u 0 40.001u {vddd})
+* code pins held at .param code, 1 kohm; each code is its own transient from its operating
+* point, with no code edge (design review R4)
+.param code=0
+vd9 d9_src 0 {vddd*(floor(code/512) - 2*floor(code/1024))}
+vd8 d8_src 0 {vddd*(floor(code/256) - 2*floor(code/512))}
+vd7 d7_src 0 {vddd*(floor(code/128) - 2*floor(code/256))}
+vd6 d6_src 0 {vddd*(floor(code/64) - 2*floor(code/128))}
+vd5 d5_src 0 {vddd*(floor(code/32) - 2*floor(code/64))}
+vd4 d4_src 0 {vddd*(floor(code/16) - 2*floor(code/32))}
+vd3 d3_src 0 {vddd*(floor(code/8) - 2*floor(code/16))}
+vd2 d2_src 0 {vddd*(floor(code/4) - 2*floor(code/8))}
+vd1 d1_src 0 {vddd*(floor(code/2) - 2*floor(code/4))}
+vd0 d0_src 0 {vddd*(floor(code/1) - 2*floor(code/2))}
 vmode mode_src 0 {vddd}
 rd9 d9_src d9 1k
 rd8 d8_src d8 1k
@@ -33,23 +35,21 @@ cload vcap 0 50p
 
 .control
 set numdgt=10
-tran 20n 56u
-
-* average supply current and bias over 1 us once settled at each code
-meas tran ivdd_0 avg i(vvdd) from=14u to=15u
-meas tran ivddd_0 avg i(vvddd) from=14u to=15u
-meas tran nr_0 avg v(xdut.xa.xbias.nr) from=14u to=15u
-meas tran ivdd_512 avg i(vvdd) from=34u to=35u
-meas tran ivddd_512 avg i(vvddd) from=34u to=35u
-meas tran nr_512 avg v(xdut.xa.xbias.nr) from=34u to=35u
-meas tran ivdd_1023 avg i(vvdd) from=54u to=55u
-meas tran ivddd_1023 avg i(vvddd) from=54u to=55u
-meas tran nr_1023 avg v(xdut.xa.xbias.nr) from=54u to=55u
-
-* print only while the bias runs
 foreach c 0 512 1023
-  let ibias_ua = nr_$c/33e3*1e6
-  let idd_ua = -(ivdd_$c + ivddd_$c)*1e6
+  alterparam code = $c
+  reset
+  * the save list is given after each reset, which would otherwise leave every node saved
+  save i(vvdd) i(vvddd) v(xdut.xp.xbias.nr) v(vcap) v(out)
+  tran 20n 4u
+
+  * average supply current and bias over the last 1 us
+  meas tran ivdd avg i(vvdd) from=3u to=4u
+  meas tran ivddd avg i(vvddd) from=3u to=4u
+  meas tran nr avg v(xdut.xp.xbias.nr) from=3u to=4u
+
+  * print only while the bias runs
+  let ibias_ua = nr/33e3*1e6
+  let idd_ua = -(ivdd + ivddd)*1e6
   echo "code $c: ibias_ua $&ibias_ua"
   if (ibias_ua gt 1.25) and (ibias_ua lt 5)
     echo "idd_ua = $&idd_ua"

@@ -1,12 +1,16 @@
 * velt output noise, quiet mode
-.include ../spice/velt_analog.spice
+.include ../spice/velt_path.spice
 .include supplies.inc
-.include codes.inc
 .param code=512 mode=0 cload=10p
 
-* macro and varactor load
+* code and mode lines
+vcode code_in 0 {code}
+.include pathbits.inc
+
+* analog path and varactor load
 * The 0 V source under cload is the noise analysis' input: silent, and it moves no node.
-xdut vdd vddd 0 vrefh vrefl d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 mode out velt_analog
+xdut vdd 0 vrefh vrefl b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bb9 bb8 bb7 bb6 bb5 bb4 bb3 bb2 bb1 bb0
++ fast fastb out out velt_path
 rload out vcap 1k
 cload vcap cground {cload}
 vnoise cground 0 dc 0 ac 1
@@ -16,9 +20,9 @@ set numdgt=10
 op
 
 * running checks
-let ibias_ua = v(xdut.xa.xbias.nr)/33e3*1e6
-let foot_pct = 100*(v(xdut.xa.xcomp.foot) - v(vrefl))/(v(vrefh) - v(vrefl))
-let out_mv = 1000*(v(out) - v(xdut.xa.dac))
+let ibias_ua = v(xdut.xbias.nr)/33e3*1e6
+let foot_pct = 100*(v(xdut.xcomp.foot) - v(vrefl))/(v(vrefh) - v(vrefl))
+let out_mv = 1000*(v(out) - v(xdut.dac))
 let alive = (ibias_ua gt 1.25) & (ibias_ua lt 5) & (abs(foot_pct) lt 5) & (abs(out_mv) lt 5)
 echo "ibias_ua $&ibias_ua foot_pct $&foot_pct out_mv $&out_mv"
 

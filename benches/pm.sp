@@ -1,11 +1,15 @@
 * velt buffer loop gain in place
-.include ../spice/velt_analog.spice
+.include ../spice/velt_path.spice
 .include supplies.inc
-.include codes.inc
 .param code=0 mode=1 cload=10p
 
-* open macro; the AC source sits between out and the buffer's gate input fb
-xdut vdd vddd 0 vrefh vrefl d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 mode out fb velt_open
+* code and mode lines
+vcode code_in 0 {code}
+.include pathbits.inc
+
+* open path; the AC source sits between out and the buffer's gate input fb
+xdut vdd 0 vrefh vrefl b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bb9 bb8 bb7 bb6 bb5 bb4 bb3 bb2 bb1 bb0
++ fast fastb out fb velt_path
 vinject fb out dc 0 ac 1
 rload out vcap 1k
 cload vcap 0 {cload}

@@ -4,7 +4,7 @@
 .param code=512 mode=1 order=0
 
 * charge tolerance 1e-18 C in place of 1e-14: with the default, ngspice stopped the slow_cold
-* run with "timestep too small" at a code pin while vdd ramps (docs/failures.md, F4)
+* run with "timestep too small" at a code pin while vdd ramps (design failures, F4)
 .option chgtol=1e-18
 
 * supplies and references ramped in 10 us and 5 us; order 0 brings vdd first, order 1 the references
@@ -27,14 +27,16 @@ let lsb = 2/1024
 foreach order 0 1
   alterparam order = $order
   reset
-  tran 20n 80u uic
+  * the save list is given after each reset, which would otherwise leave every node saved
+  save v(vcap) v(xdut.xp.xbias.nr) v(xdut.xp.xcomp.foot) i(vrefh_src) i(vrefl_src)
+  tran 50n 60u uic
 
   * peak reference current, final state and sense ripple
   let iref_peak_ma = 1000*max(vecmax(abs(i(vrefh_src))), vecmax(abs(i(vrefl_src))))
-  meas tran vcap_end find v(vcap) at=78u
-  meas tran nr_end find v(xdut.xa.xbias.nr) at=78u
-  meas tran foot_max max v(xdut.xa.xcomp.foot) from=70u to=80u
-  meas tran foot_min min v(xdut.xa.xcomp.foot) from=70u to=80u
+  meas tran vcap_end find v(vcap) at=58u
+  meas tran nr_end find v(xdut.xp.xbias.nr) at=58u
+  meas tran foot_max max v(xdut.xp.xcomp.foot) from=50u to=60u
+  meas tran foot_min min v(xdut.xp.xcomp.foot) from=50u to=60u
   let err_lsb = (vcap_end - (0.5 + 512*lsb))/lsb
   let ibias_ua = nr_end/33e3*1e6
   let foot_ripple_mv = 1000*(foot_max - foot_min)

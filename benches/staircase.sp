@@ -35,7 +35,7 @@ cload vcap 0 50p
 .control
 set numdgt=10
 tran 10n 40u
-wrdata staircase.dat v(vcap) v(xdut.xa.dac)
+wrdata staircase.dat v(vcap) v(xdut.xp.dac)
 
 * settled level at the end of each step
 foreach t 3.9u 7.9u 11.9u 15.9u 19.9u 23.9u 27.9u 31.9u 39.9u

@@ -39,14 +39,14 @@ foreach dir 1 0
   alterparam up = $dir
   reset
   * the save list is given after each reset, which would otherwise leave every node saved
-  save v(vcap) v(out) v(xdut.xa.dac) v(xdut.xa.xbias.nr) v(xdut.xa.xcomp.foot) v(vrefh) v(vrefl)
-  tran 2n 12u
+  save v(vcap) v(out) v(xdut.xp.dac) v(xdut.xp.xbias.nr) v(xdut.xp.xcomp.foot) v(vrefh) v(vrefl)
+  tran 2n 7u
 
   * running checks on the start, just before the edge
-  meas tran nr_start find v(xdut.xa.xbias.nr) at=1.9u
-  meas tran foot_start find v(xdut.xa.xcomp.foot) at=1.9u
+  meas tran nr_start find v(xdut.xp.xbias.nr) at=1.9u
+  meas tran foot_start find v(xdut.xp.xcomp.foot) at=1.9u
   meas tran out_start find v(out) at=1.9u
-  meas tran dac_start find v(xdut.xa.dac) at=1.9u
+  meas tran dac_start find v(xdut.xp.dac) at=1.9u
   let ibias_ua = nr_start/33e3*1e6
   let foot_pct = 100*(foot_start - 0.5)/2
   let out_mv = 1000*(out_start - dac_start)

@@ -1,0 +1,198 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by reading it against the specification and
+the kit, and again by a second reading of the plan and the specification. The first cut was
+then reviewed on its netlists, benches, failure notes and plots, and on a clean-clone CI run of
+commit 0b2a14e (R1 to R8). Each finding below gives the failing case, its severity, the fix taken
+into the design or the reason for none, and the bench, test or run that covers it. A bench named
+here is in ``signoff/velt.toml`` and runs in CI unless the last column says otherwise; a design
+failure named here is kept in *Design failures* under its number.
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR1
+     - The compensation loop (amplifier, sense gate, 4 Mohm foot) has two slow poles and about
+       70 dB of gain, so it crosses over with a few degrees of margin. A ripple on the mirror
+       gates turns into a wrong average current.
+     - serious
+     - Miller capacitor from the foot to the sense gate, with a low-gm amplifier and a nulling
+       resistor.
+     - ``comploop`` bench on velt_path, row comp_loop_pm (at least 60 deg) at every corner; the
+       ``powerup`` bench prints the foot ripple after start-up.
+   * - DR2
+     - A mode change that switches the output-stage current, or reconnects a charged Miller
+       capacitor, kicks the varactor by tens of LSB for 10 us or more.
+     - serious
+     - The output-stage current is equal in both modes; the quiet capacitor's plates are held at
+       their working voltages while it is out.
+     - ``modechange`` bench, project row mode_change_settle (at most 2 us), eight cases, one
+       mode edge a run.
+   * - DR3
+     - The beta multiplier's zero-current state is a DC solution; a dead circuit gives a quiet
+       noise figure and no crossover.
+     - serious
+     - A start-up leg that conducts while the master current is missing. Every .op, .dc, .ac
+       and .noise bench prints its running checks, and its figure only when they hold.
+     - Running checks in transfer, tapshift, residue, carrydnl, noise, pm, offset and comploop.
+       The planted fault without the start-up leg is not written yet (signoff/pending, faults).
+   * - DR4
+     - Slew and single-pair bandwidth at the slow corners make the 0 to 1023 step miss 2 us.
+     - serious
+     - Fast-mode first stage at low gm/ID, GBW of at least 3 MHz with one pair on, slew rate of
+       at least 4 V/us.
+     - ``step`` bench, row step_settle at every corner.
+   * - DR5
+     - Gates see 3.6 V at the fast corner; references applied before vdd forward-bias the PMOS
+       junctions of the trees.
+     - serious
+     - Full-swing gates at L of at least 0.6 um (NMOS) and 0.5 um (PMOS); worst VGS and VGD
+       printed; power-up order stated (vdd first, references at most vdd + 0.3 V).
+     - ``stress`` bench (stretch rows gate_stress and gate_drain_stress at fast_cold);
+       ``powerup`` bench in both orders, row powerup_state on vdd first.
+   * - DR6
+     - A mode-scaled compensation bias moves the cascode gates and re-settles the compensation
+       at every mode change.
+     - serious
+     - comp takes an unscaled bias and has no mode input.
+     - ``residue`` bench prints the residue in both modes.
+   * - DR7
+     - A latch loaded on an edge, or an undriven reset, makes the code edge at the pins do
+       nothing; ideal 1.2 V code sources hide the level shifters.
+     - serious
+     - Input latch transparent while ld is high; whole-macro benches drive the code pins at the
+       corner's vddd through 1 kohm.
+     - ``function``, ``transfer``, ``step`` and ``modechange`` drive the pins at the corner's
+       vddd through 1 kohm; row shifter_levels (R3). The latch is not built yet
+       (signoff/pending, input_latch).
+   * - DR8
+     - The quiet-mode noise margin was 1.3x, not 2x.
+     - moderate
+     - Quiet point with a Miller capacitor of about 50 pF, gm1 of 12.5 to 20 uS.
+     - Row noise_100k at every corner, 10 pF and 50 pF.
+   * - DR9
+     - The mirror mismatch reaches the carry DNL through the trees' on-resistance.
+     - moderate
+     - NMOS sense device and copies of at least 200 um\ :sup:`2`, PMOS of at least
+       80 um\ :sup:`2`.
+     - Row carry_dnl, 30 samples at every corner, on velt_path with .dc.
+   * - DR10
+     - The INL budget missed the sawtooth from eps x Ron.
+     - moderate
+     - Budget of 0.7 LSB; the model carries eps and Ron per position.
+     - Rows inl and model_dnl_match, which come with the model (signoff/pending, model).
+   * - DR11
+     - Small sums in the budgets were wrong.
+     - minor
+     - Budgets corrected.
+     - None needed.
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - A 5 mV window on out - dac in a bench with mismatch samples discards the very samples that
+       the offset and carry-DNL rows must count, so the row fails for missing figures or is judged
+       on a cut sample set.
+     - serious
+     - Benches with mismatch samples check abs(out - dac) < 50 mV together with the bias and
+       foot checks, which offset cannot trip. Sign-off fails a row for any sample that prints no
+       figure.
+     - ``offset`` and ``carrydnl`` benches.
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - Static figures were taken through the level shifters. carry_dnl had no figure at any
+       corner in CI: a .dc point whose code flips a cross-coupled shifter fell into a gmin ramp,
+       and the transient stopped at a code edge (design failures, F3 and F5). The tapshift and
+       residue transients took about 19 minutes a run.
+     - serious
+     - velt_analog is split into its eleven level shifters and velt_path. tapshift, residue and
+       carrydnl drive velt_path's 3.3 V lines from 0 V and vdd sources through 1 kohm and step
+       the codes with .dc, each point from the last. offset, noise, pm and comploop solve their
+       single operating point on velt_path as well.
+     - Row carry_dnl with 30 samples at all four corners in every CI run; tap_shift and
+       comp_residue at every corner.
+   * - R2
+     - CI overran its time: the CI run of 8c2b634 took 119 minutes and failed on time-outs, and
+       0b2a14e allowed four benches 90 minutes a run.
+     - serious
+     - R1; transfer_error and function run one code a run, so their runs spread over the cores;
+       no bench sets ``minutes``; transients are cut to one edge and the length it needs.
+     - The wall time of a clean-clone CI run in the README's run line, and each bench's time in
+       *Bench times*.
+   * - R3
+     - A level shifter that fails to flip passes every row: benches on velt_path bypass it, a
+       stuck bit 0 moves the function codes by 1 LSB, inside 5 LSB, and settle.py measures
+       against the trace's own end.
+     - serious
+     - The whole-macro ``function`` bench reads every shifter output (b, bb, fast, fastb) once
+       settled and prints how many are not at the rail that the code and mode call for, with
+       the mode line in both states.
+     - Project row shifter_levels (at most 0) at codes 0, 341, 682 and 1023, at every corner.
+   * - R4
+     - Transients with many code edges stop ("timestep too small") with impact ionization on in
+       the kit's hv PMOS card (design failures, F3).
+     - serious
+     - One code edge per transient from a settled operating point: ``function`` reaches each
+       code from its bitwise complement, ``step`` takes one edge each way, ``modechange`` one
+       mode edge a run. The ``make tran`` staircase keeps nine edges, because a staircase is
+       its purpose; it runs at typ outside CI and gates nothing.
+     - Rows function, step_settle and mode_change_settle at every corner.
+   * - R5
+     - References before vdd: with vdd at 0 V, vrefh at 2.5 V forward-biases the decoders' PMOS
+       junctions through its 100 ohm, with a peak reference current near 6 mA, while a row on
+       the final state alone passes.
+     - serious
+     - No row on that order, because the IP cannot limit it without a 27 LSB drop at code 1023.
+       The datasheet (not written yet) states vdd first and the references at most vdd + 0.3 V
+       as an absolute-maximum condition, with the bench's peak reference current.
+     - ``powerup`` prints the peak reference current in both orders; row powerup_state judges
+       vdd first.
+   * - R6
+     - Quiet mode buys nothing at 100 kHz (42.3 against 41.3 nV/rtHz in fast mode, typ, 50 pF)
+       and is louder from 3 kHz to 100 kHz.
+     - moderate
+     - None in this issue: the row is met with a margin of 1.4. A later change lowers the
+       quiet loop's bandwidth.
+     - ``make noise`` (both modes, typ), outside CI.
+   * - R7
+     - At vdd 3.6 V every full-swing gate sees 3.6 V against the kit's rating of 3.3 V.
+     - moderate
+     - Listed as an exception of the 3.6 V corner in the datasheet (not written yet).
+     - ``stress`` bench (stretch rows).
+   * - R8
+     - The review table was kept in the wrong folder and format.
+     - minor
+     - Moved to this table; the documents folder is doc/.
+     - None needed.

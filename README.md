@@ -31,7 +31,7 @@ The table below is signoff's spec/table.md from one run of `make test` (pytest, 
 `signoff run signoff/velt.toml`) in a fresh clone of commit 0a91ecd with an empty HOME, on
 2026-12-24, at the corners typ, slow_cold, slow_hot and fast_cold (the rows that name fewer say
 so), on the schematic netlists. It ended SIGNOFF OPEN: every binding row that ran is met; the
-carry-DNL row did not complete (its runs are cut at two minutes, docs/failures.md F3 and F5), and
+carry-DNL row did not complete (its runs are cut at two minutes, doc/failures.md F3 and F5), and
 the INL and model-match rows wait for the model. Only SIGNOFF PASS is signed off; what is open
 stands in `signoff/pending`. Stretch rows gate nothing: the integrated noise is over its stretch
 limit at slow_hot, and the worst gate voltages at fast_cold (3.6 V) are over the 3.3 V rating, for
@@ -73,7 +73,7 @@ A whole CI run with these changes has not been made.
 ## Use
 
 Run the DAC (a code staircase on the whole macro at the typical corner, plotted in
-`docs/staircase.png`):
+`doc/staircase.png`):
 
     make tran
 
@@ -82,7 +82,7 @@ not met or not built):
 
     make test
 
-`make noise` plots the output noise density at code 512 in both modes (`docs/noise.png`), and
+`make noise` plots the output noise density at code 512 in both modes (`doc/noise.png`), and
 `make tables` rebuilds the sizing tables in `tables/` from ngspice sweeps.
 The two committed plots were made by `make tran` and `make noise` at the typical corner on
 2026-12-24, from the circuit and benches of commit 0a91ecd.
@@ -106,4 +106,4 @@ The two committed plots were made by `make tran` and `make noise` at the typical
 | `tests/` | pytest cases of the extractors (`tests/cases/` holds their inputs) |
 | `signoff/` | `velt.toml` (cells, benches, project rows), the locked `velt.limits.toml`, `pending` |
 | `tables/` | sizing tables, written by `scripts/tables.py` |
-| `docs/` | design review, design failures, plots |
+| `doc/` | design review, design failures, plots |

@@ -14,10 +14,12 @@ below are those whose record survives, and each names where it was seen.
   `signoff sim ... --corner typ`; not timed again since.
 - Cause: not proven. From the previous code's solution Newton has to flip the cross-coupled level
   shifters and move the buffer's loop at once; the stops of F3 point at the same devices.
-- Fix: the carry-DNL bench steps the code in one transient from a single operating point and
-  samples each code at the end of its slot (attempt 2 of F5). The transfer bench stays a `.dc`
-  sweep of 33 codes: one run at typ, 565 s (`signoff sim signoff/velt.toml transfer --corner typ`,
-  2026-12-24).
+- Fix: the static benches no longer go through the level shifters. velt_analog is split into
+  its eleven level shifters and velt_path, and tapshift, residue and carrydnl drive velt_path's
+  3.3 V lines from 0 V and vdd sources through 1 kohm and step the codes with `.dc`, each point
+  from the last (carrydnl at fast_cold, 30 samples: 81 s for the whole corner with eight runs at
+  once, `signoff sim signoff/velt.toml carrydnl --corner fast_cold --samples 30`, 2026-12-24). The
+  transfer bench solves one operating point of the whole macro per code (row parameter code).
 
 ## F2: singular matrix in the replica string
 
@@ -51,12 +53,13 @@ below are those whose record survives, and each names where it was seen.
   small deck runs 200 us of four-bit edges; with it off in both hv cards the 12-slot macro deck runs
   all its slots; with it off in the NMOS card alone the small deck still stops (at 63 us). The kit's models are not the project's to
   change, so the way out is in the circuit: longer transmission-gate PMOS (2 um: stops at 104 us),
-  weaker bit-line drivers (stops at 24 us) and both (stops at 160 us) only delay the stop. This is
-  for the next issue, which closes corners and mismatch.
-- Fix: not found. The deck checks that the transient reached its end and writes no code
-  otherwise, so dnl.py reports the missing codes and the run fails. A deck with bit k switching
-  k x 5 ns after bit 0 was tried on the whole macro (typ, slow_cold, slow_hot, fast_cold, two
-  samples each, 2026-12-24): no run finished within ten minutes, so it was not kept.
+  weaker bit-line drivers (stops at 24 us) and both (stops at 160 us) only delay the stop.
+- Fix: no transient takes more than one code edge where a row is judged. The carry codes are
+  swept with `.dc` on velt_path (F1), and the function, step and mode-change benches each take a
+  single edge from a settled operating point. A deck with bit k switching k x 5 ns after bit 0
+  was tried on the whole macro (typ, slow_cold, slow_hot, fast_cold, two samples each,
+  2026-12-24): no run finished within ten minutes, so it was not kept. The `make tran` staircase
+  still takes nine edges in one transient at typ.
 
 ## F4: the power-up transient stops at slow_cold
 
@@ -91,5 +94,22 @@ below are those whose record survives, and each names where it was seen.
   128 points fell back to dynamic gmin stepping and the run took 23 minutes; the carry DNL of that
   run is +0.0025..+0.0046 LSB. With the DC iteration limit itl2 raised to 1000, the first 25 points
   took longer than the 4 minutes of the default, with as many gmin ramps, so it was stopped.
-- Status: in CI each run is cut at two minutes, and the row stays on the pending list with the
-  figures above.
+- Fix (attempt 6): the `.dc` sweep of the carry codes on velt_path, with the 3.3 V lines driven
+  through 1 kohm (F1). The row is met at all four corners with 30 samples each
+  (`signoff sim signoff/velt.toml carrydnl --corner C --samples 30`, 2026-12-24): typ
+  -0.058..+0.090 LSB, slow_cold -0.077..+0.088 LSB, slow_hot -0.068..+0.078 LSB, fast_cold
+  -0.093..+0.057 LSB, each corner in 70 to 83 s with eight runs at once.
+
+## F6: a false operating point at code 0 at fast_cold
+
+- What failed: the first `.dc` carry-DNL bench on velt_path swept up from code 0, after a
+  warm-up operating point at code 512. At fast_cold, 5 of its 30 mismatch samples failed the
+  running checks at code 0, with the buffer's output near 2.4 V instead of 0.5 V
+  (`signoff sim signoff/velt.toml carrydnl --corner fast_cold --samples 30`, 2026-12-24).
+- Cause: not proven. The failing points are a second DC solution at code 0, where the DAC
+  voltage sits at vrefl and the buffer's input pair is at the bottom of its range. Whether the
+  circuit itself can hold that state has not been checked: no transient was run from it. The
+  function bench reaches code 0 by a transient edge from code 1023 at every corner.
+- Fix: the sweep runs down from code 1023, so that code 0 is reached from code 15, one small step
+  away. All 30 samples then pass at every corner (F5, attempt 6). This only avoids the second
+  solution in the bench; a transient check of the state is still open.
