@@ -78,9 +78,11 @@ else
 
   * count shifter lines off their rails, quiet at the complement and fast at the code
   * A high line is wrong below 0.9 vdd, a low line above 0.1 vdd.
+  * round the code: .csparam passes it as 1022.99999999999989 at code 1023
+  let c = floor(code + 0.5)
   let wrong = 0
   foreach k 0 1 2 3 4 5 6 7 8 9
-    let bit = floor(code/2^$k) - 2*floor(code/2^($k + 1))
+    let bit = floor(c/2^$k) - 2*floor(c/2^($k + 1))
     meas tran bq find v(xdut.b$k) at=0.9u
     meas tran bbq find v(xdut.bb$k) at=0.9u
     meas tran bf find v(xdut.b$k) at=4.5u
@@ -100,7 +102,7 @@ else
   * read vcap against the ideal line
   meas tran vcap_end find v(vcap) at=4.5u
   let lsb = 2/1024
-  let err = (vcap_end - (0.5 + code*lsb))/lsb
+  let err = (vcap_end - (0.5 + c*lsb))/lsb
   if alive
     echo "lines_wrong = $&wrong"
     echo "err_lsb = $&err"

@@ -34,6 +34,7 @@ cload vcap 0 50p
 
 .control
 set numdgt=10
+save v(vcap) v(xdut.xp.dac)
 tran 10n 40u
 wrdata staircase.dat v(vcap) v(xdut.xp.dac)
 

@@ -46,7 +46,7 @@ def main(argv=None):
     print(f"Wall time of each run of each bench in {args.title}, with eight runs at once, from")
     print("the times of the files in each run's folder (its command file to the last file written).")
     print()
-    print("| bench | runs | shortest, s | median, s | longest, s | longest run | sum, CPU-min |")
+    print("| bench | runs | shortest, s | median, s | longest, s | longest run | sum of its runs, min |")
     print("|---|---|---|---|---|---|---|")
     total = 0.0
     for bench, runs in sorted(benches.items(), key=lambda item: -sum(s for _, s in item[1])):
@@ -56,7 +56,7 @@ def main(argv=None):
         print(f"| {bench} | {len(runs)} | {min(seconds):.0f} | {statistics.median(seconds):.0f} | "
               f"{max(seconds):.0f} | {slowest[0]} | {sum(seconds) / 60:.1f} |")
     print()
-    print(f"All runs together: {total / 60:.0f} CPU-minutes.")
+    print(f"All runs together: {total / 60:.0f} minutes of run time.")
     return 0
 
 

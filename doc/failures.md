@@ -113,3 +113,16 @@ below are those whose record survives, and each names where it was seen.
 - Fix: the sweep runs down from code 1023, so that code 0 is reached from code 15, one small step
   away. All 30 samples then pass at every corner (F5, attempt 6). This only avoids the second
   solution in the bench; a transient check of the state is still open.
+
+## F7: the shifter-levels row failed at code 1023
+
+- What failed: in the clean-clone CI run of commit 283bc85 (2026-12-24), the row shifter_levels
+  counted 4 wrong lines at code 1023 at every corner, and the run ended SIGNOFF FAIL, although
+  every line that the run printed sat at its rail (at typ the b lines at 3.3 V, the bb lines
+  below 1 nV, at the complement and at the code alike).
+- Cause: the bench, not the circuit. `.csparam` hands the code to the control section as
+  1022.99999999999989, so `floor` took bit 0 of code 1023 as 0, and that bit's four checks were
+  counted wrong.
+- Fix: the function bench rounds the code before it takes the bits and the ideal level.
+  `signoff sim signoff/velt.toml function --corner typ` then gives 0 wrong lines at all four codes
+  and the same err_lsb as before (2026-12-24).
