@@ -1,6 +1,9 @@
 * velt function at one code, from its complement
 .include ../spice/velt_analog.spice
 .include supplies.inc
+* solve with KLU: about a fifth faster than Sparse on this circuit, same voltages to 1 nV
+* (carry sweep, typ, 2026-12-24); the kit notes bar KLU from .noise only
+.option klu
 .param code=341
 .csparam code={code}
 .csparam supply={vdd}
@@ -17,20 +20,20 @@
 .param bit1={floor(code/2) - 2*floor(code/4)}
 .param bit0={floor(code) - 2*floor(code/2)}
 
-* hold the complement in quiet mode, then mode high at 1 us and the code at 2 us, 1 ns edges
+* hold the complement in quiet mode, then mode high at 0.5 us and the code at 1.5 us, 1 ns edges
 * The buffer's fast current follows the mode line through a ~1 us RC and is on about 0.5 us
 * after the mode edge, so the code step 1 us later is a fast-mode step.
-vd9 d9_src 0 pwl(0 {vddd*(1-bit9)} 2u {vddd*(1-bit9)} 2.001u {vddd*bit9})
-vd8 d8_src 0 pwl(0 {vddd*(1-bit8)} 2u {vddd*(1-bit8)} 2.001u {vddd*bit8})
-vd7 d7_src 0 pwl(0 {vddd*(1-bit7)} 2u {vddd*(1-bit7)} 2.001u {vddd*bit7})
-vd6 d6_src 0 pwl(0 {vddd*(1-bit6)} 2u {vddd*(1-bit6)} 2.001u {vddd*bit6})
-vd5 d5_src 0 pwl(0 {vddd*(1-bit5)} 2u {vddd*(1-bit5)} 2.001u {vddd*bit5})
-vd4 d4_src 0 pwl(0 {vddd*(1-bit4)} 2u {vddd*(1-bit4)} 2.001u {vddd*bit4})
-vd3 d3_src 0 pwl(0 {vddd*(1-bit3)} 2u {vddd*(1-bit3)} 2.001u {vddd*bit3})
-vd2 d2_src 0 pwl(0 {vddd*(1-bit2)} 2u {vddd*(1-bit2)} 2.001u {vddd*bit2})
-vd1 d1_src 0 pwl(0 {vddd*(1-bit1)} 2u {vddd*(1-bit1)} 2.001u {vddd*bit1})
-vd0 d0_src 0 pwl(0 {vddd*(1-bit0)} 2u {vddd*(1-bit0)} 2.001u {vddd*bit0})
-vmode mode_src 0 pwl(0 0 1u 0 1.001u {vddd})
+vd9 d9_src 0 pwl(0 {vddd*(1-bit9)} 1.5u {vddd*(1-bit9)} 1.501u {vddd*bit9})
+vd8 d8_src 0 pwl(0 {vddd*(1-bit8)} 1.5u {vddd*(1-bit8)} 1.501u {vddd*bit8})
+vd7 d7_src 0 pwl(0 {vddd*(1-bit7)} 1.5u {vddd*(1-bit7)} 1.501u {vddd*bit7})
+vd6 d6_src 0 pwl(0 {vddd*(1-bit6)} 1.5u {vddd*(1-bit6)} 1.501u {vddd*bit6})
+vd5 d5_src 0 pwl(0 {vddd*(1-bit5)} 1.5u {vddd*(1-bit5)} 1.501u {vddd*bit5})
+vd4 d4_src 0 pwl(0 {vddd*(1-bit4)} 1.5u {vddd*(1-bit4)} 1.501u {vddd*bit4})
+vd3 d3_src 0 pwl(0 {vddd*(1-bit3)} 1.5u {vddd*(1-bit3)} 1.501u {vddd*bit3})
+vd2 d2_src 0 pwl(0 {vddd*(1-bit2)} 1.5u {vddd*(1-bit2)} 1.501u {vddd*bit2})
+vd1 d1_src 0 pwl(0 {vddd*(1-bit1)} 1.5u {vddd*(1-bit1)} 1.501u {vddd*bit1})
+vd0 d0_src 0 pwl(0 {vddd*(1-bit0)} 1.5u {vddd*(1-bit0)} 1.501u {vddd*bit0})
+vmode mode_src 0 pwl(0 0 0.5u 0 0.501u {vddd})
 rd9 d9_src d9 1k
 rd8 d8_src d8 1k
 rd7 d7_src d7 1k
@@ -57,19 +60,19 @@ save v(xdut.fast) v(xdut.fastb)
 
 * run from the operating point at the complement
 * The step settles to 1 LSB in at most 1.66 us (step row, slow_cold): read 2.5 us after the edge.
-tran 2n 4.6u
+tran 2n 4.1u
 let tend = time[length(time) - 1]
 
-if tend lt 4.59u
+if tend lt 4.09u
   echo "transient stopped at $&tend s, running checks failed, no figures"
 else
   * check bias, foot and buffer at the start
-  meas tran nr_start find v(xdut.xp.xbias.nr) at=0.9u
-  meas tran foot_start find v(xdut.xp.xcomp.foot) at=0.9u
-  meas tran refh_start find v(vrefh) at=0.9u
-  meas tran refl_start find v(vrefl) at=0.9u
-  meas tran out_start find v(out) at=0.9u
-  meas tran dac_start find v(xdut.xp.dac) at=0.9u
+  meas tran nr_start find v(xdut.xp.xbias.nr) at=0.4u
+  meas tran foot_start find v(xdut.xp.xcomp.foot) at=0.4u
+  meas tran refh_start find v(vrefh) at=0.4u
+  meas tran refl_start find v(vrefl) at=0.4u
+  meas tran out_start find v(out) at=0.4u
+  meas tran dac_start find v(xdut.xp.dac) at=0.4u
   let ibias_ua = nr_start/33e3*1e6
   let foot_pct = 100*(foot_start - refl_start)/(refh_start - refl_start)
   let out_mv = 1000*(out_start - dac_start)
@@ -83,24 +86,24 @@ else
   let wrong = 0
   foreach k 0 1 2 3 4 5 6 7 8 9
     let bit = floor(c/2^$k) - 2*floor(c/2^($k + 1))
-    meas tran bq find v(xdut.b$k) at=0.9u
-    meas tran bbq find v(xdut.bb$k) at=0.9u
-    meas tran bf find v(xdut.b$k) at=4.5u
-    meas tran bbf find v(xdut.bb$k) at=4.5u
+    meas tran bq find v(xdut.b$k) at=0.4u
+    meas tran bbq find v(xdut.bb$k) at=0.4u
+    meas tran bf find v(xdut.b$k) at=4.0u
+    meas tran bbf find v(xdut.bb$k) at=4.0u
     let wrong = wrong + bit*(bq gt 0.1*supply) + (1 - bit)*(bq lt 0.9*supply)
     let wrong = wrong + bit*(bbq lt 0.9*supply) + (1 - bit)*(bbq gt 0.1*supply)
     let wrong = wrong + bit*(bf lt 0.9*supply) + (1 - bit)*(bf gt 0.1*supply)
     let wrong = wrong + bit*(bbf gt 0.1*supply) + (1 - bit)*(bbf lt 0.9*supply)
   end
-  meas tran fastq find v(xdut.fast) at=0.9u
-  meas tran fastbq find v(xdut.fastb) at=0.9u
-  meas tran fastf find v(xdut.fast) at=4.5u
-  meas tran fastbf find v(xdut.fastb) at=4.5u
+  meas tran fastq find v(xdut.fast) at=0.4u
+  meas tran fastbq find v(xdut.fastb) at=0.4u
+  meas tran fastf find v(xdut.fast) at=4.0u
+  meas tran fastbf find v(xdut.fastb) at=4.0u
   let wrong = wrong + (fastq gt 0.1*supply) + (fastbq lt 0.9*supply)
   let wrong = wrong + (fastf lt 0.9*supply) + (fastbf gt 0.1*supply)
 
   * read vcap against the ideal line
-  meas tran vcap_end find v(vcap) at=4.5u
+  meas tran vcap_end find v(vcap) at=4.0u
   let lsb = 2/1024
   let err = (vcap_end - (0.5 + c*lsb))/lsb
   if alive

@@ -1,21 +1,24 @@
 * velt mode change, settled and mid-step
 .include ../spice/velt_analog.spice
 .include supplies.inc
+* solve with KLU: about a fifth faster than Sparse on this circuit, same voltages to 1 nV
+* (carry sweep, typ, 2026-12-24); the kit notes bar KLU from .noise only
+.option klu
 .param start=512 next=512 first=1 cload=50p case=0
 .csparam case={case}
 
-* code step at 1.5 us, mode edge at 2 us, 1 ns edges through 1 kohm
-vd9 d9_src 0 pwl(0 {vddd*(floor(start/512)-2*floor(start/1024))} 1.5u {vddd*(floor(start/512)-2*floor(start/1024))} 1.501u {vddd*(floor(next/512)-2*floor(next/1024))})
-vd8 d8_src 0 pwl(0 {vddd*(floor(start/256)-2*floor(start/512))} 1.5u {vddd*(floor(start/256)-2*floor(start/512))} 1.501u {vddd*(floor(next/256)-2*floor(next/512))})
-vd7 d7_src 0 pwl(0 {vddd*(floor(start/128)-2*floor(start/256))} 1.5u {vddd*(floor(start/128)-2*floor(start/256))} 1.501u {vddd*(floor(next/128)-2*floor(next/256))})
-vd6 d6_src 0 pwl(0 {vddd*(floor(start/64)-2*floor(start/128))} 1.5u {vddd*(floor(start/64)-2*floor(start/128))} 1.501u {vddd*(floor(next/64)-2*floor(next/128))})
-vd5 d5_src 0 pwl(0 {vddd*(floor(start/32)-2*floor(start/64))} 1.5u {vddd*(floor(start/32)-2*floor(start/64))} 1.501u {vddd*(floor(next/32)-2*floor(next/64))})
-vd4 d4_src 0 pwl(0 {vddd*(floor(start/16)-2*floor(start/32))} 1.5u {vddd*(floor(start/16)-2*floor(start/32))} 1.501u {vddd*(floor(next/16)-2*floor(next/32))})
-vd3 d3_src 0 pwl(0 {vddd*(floor(start/8)-2*floor(start/16))} 1.5u {vddd*(floor(start/8)-2*floor(start/16))} 1.501u {vddd*(floor(next/8)-2*floor(next/16))})
-vd2 d2_src 0 pwl(0 {vddd*(floor(start/4)-2*floor(start/8))} 1.5u {vddd*(floor(start/4)-2*floor(start/8))} 1.501u {vddd*(floor(next/4)-2*floor(next/8))})
-vd1 d1_src 0 pwl(0 {vddd*(floor(start/2)-2*floor(start/4))} 1.5u {vddd*(floor(start/2)-2*floor(start/4))} 1.501u {vddd*(floor(next/2)-2*floor(next/4))})
-vd0 d0_src 0 pwl(0 {vddd*(floor(start/1)-2*floor(start/2))} 1.5u {vddd*(floor(start/1)-2*floor(start/2))} 1.501u {vddd*(floor(next/1)-2*floor(next/2))})
-vmode mode_src 0 pwl(0 {vddd*first} 2u {vddd*first} 2.001u {vddd*(1-first)})
+* code step at 0.5 us, mode edge at 1 us, 1 ns edges through 1 kohm
+vd9 d9_src 0 pwl(0 {vddd*(floor(start/512)-2*floor(start/1024))} 0.5u {vddd*(floor(start/512)-2*floor(start/1024))} 0.501u {vddd*(floor(next/512)-2*floor(next/1024))})
+vd8 d8_src 0 pwl(0 {vddd*(floor(start/256)-2*floor(start/512))} 0.5u {vddd*(floor(start/256)-2*floor(start/512))} 0.501u {vddd*(floor(next/256)-2*floor(next/512))})
+vd7 d7_src 0 pwl(0 {vddd*(floor(start/128)-2*floor(start/256))} 0.5u {vddd*(floor(start/128)-2*floor(start/256))} 0.501u {vddd*(floor(next/128)-2*floor(next/256))})
+vd6 d6_src 0 pwl(0 {vddd*(floor(start/64)-2*floor(start/128))} 0.5u {vddd*(floor(start/64)-2*floor(start/128))} 0.501u {vddd*(floor(next/64)-2*floor(next/128))})
+vd5 d5_src 0 pwl(0 {vddd*(floor(start/32)-2*floor(start/64))} 0.5u {vddd*(floor(start/32)-2*floor(start/64))} 0.501u {vddd*(floor(next/32)-2*floor(next/64))})
+vd4 d4_src 0 pwl(0 {vddd*(floor(start/16)-2*floor(start/32))} 0.5u {vddd*(floor(start/16)-2*floor(start/32))} 0.501u {vddd*(floor(next/16)-2*floor(next/32))})
+vd3 d3_src 0 pwl(0 {vddd*(floor(start/8)-2*floor(start/16))} 0.5u {vddd*(floor(start/8)-2*floor(start/16))} 0.501u {vddd*(floor(next/8)-2*floor(next/16))})
+vd2 d2_src 0 pwl(0 {vddd*(floor(start/4)-2*floor(start/8))} 0.5u {vddd*(floor(start/4)-2*floor(start/8))} 0.501u {vddd*(floor(next/4)-2*floor(next/8))})
+vd1 d1_src 0 pwl(0 {vddd*(floor(start/2)-2*floor(start/4))} 0.5u {vddd*(floor(start/2)-2*floor(start/4))} 0.501u {vddd*(floor(next/2)-2*floor(next/4))})
+vd0 d0_src 0 pwl(0 {vddd*(floor(start/1)-2*floor(start/2))} 0.5u {vddd*(floor(start/1)-2*floor(start/2))} 0.501u {vddd*(floor(next/1)-2*floor(next/2))})
+vmode mode_src 0 pwl(0 {vddd*first} 1u {vddd*first} 1.001u {vddd*(1-first)})
 rd9 d9_src d9 1k
 rd8 d8_src d8 1k
 rd7 d7_src d7 1k
@@ -38,7 +41,7 @@ set numdgt=10
 
 * cases 0 to 7 (row parameter case), one a run: fq0 fq512 fq1023 settled fast to quiet, qf0
 * qf512 qf1023 settled quiet to fast, fqmid and qfmid mode edge mid-step (start code, code after
-* the step at 1.5 us, starting mode with 1 fast). The mid-step fast-to-quiet case takes a 16 LSB
+* the step at 0.5 us, starting mode with 1 fast). The mid-step fast-to-quiet case takes a 16 LSB
 * step: a larger one is still slewing at the edge and finishes at the quiet speed.
 compose case_start values 0 512 1023 0 512 1023 512 0
 compose case_next values 0 512 1023 0 512 1023 528 1023
@@ -53,13 +56,13 @@ reset
 * the save list is given after the reset: set before it, every node was kept, about 4 GB a
 * run, and the fast_cold run was killed for want of memory with eight runs at once (2026-12-24)
 save v(vcap) v(out) v(xdut.xp.dac) v(xdut.xp.xbias.nr) v(xdut.xp.xcomp.foot)
-tran 2n 5.5u
+tran 2n 4u
 
 * running checks on the start, before the code step
-meas tran nr_start find v(xdut.xp.xbias.nr) at=1.4u
-meas tran foot_start find v(xdut.xp.xcomp.foot) at=1.4u
-meas tran out_start find v(out) at=1.4u
-meas tran dac_start find v(xdut.xp.dac) at=1.4u
+meas tran nr_start find v(xdut.xp.xbias.nr) at=0.4u
+meas tran foot_start find v(xdut.xp.xcomp.foot) at=0.4u
+meas tran out_start find v(out) at=0.4u
+meas tran dac_start find v(xdut.xp.dac) at=0.4u
 let ibias_ua = nr_start/33e3*1e6
 let foot_pct = 100*(foot_start - 0.5)/2
 let out_mv = 1000*(out_start - dac_start)

@@ -14,23 +14,31 @@ vinject fb out dc 0 ac 1
 rload out vcap 1k
 cload vcap 0 {cload}
 
+* keep the operating point that ac solves as a plot of its own, for the running checks: a separate
+* op solved the same point again, with a gmin ramp each time (F1)
+.option keepopinfo
+
 .control
 set numdgt=10
+* count the runs in the constants plot: ac number k leaves plots opk and ack
+setplot const
+let pm_run = 0
 foreach c 0 512 1023
   alterparam code = $c
   reset
-  op
 
-  * running checks
+  * loop gain T = -out/fb, then the running checks on the operating point under it
+  ac dec 40 10 1g
+  setplot const
+  let pm_run = pm_run + 1
+  setplot op$&pm_run
   let ibias_ua = v(xdut.xbias.nr)/33e3*1e6
   let foot_pct = 100*(v(xdut.xcomp.foot) - v(vrefl))/(v(vrefh) - v(vrefl))
   let out_mv = 1000*(v(out) - v(xdut.dac))
   let alive = (ibias_ua gt 1.25) & (ibias_ua lt 5) & (abs(foot_pct) lt 5) & (abs(out_mv) lt 5)
   echo "code $c: ibias_ua $&ibias_ua foot_pct $&foot_pct out_mv $&out_mv"
   set alive = $&alive
-
-  * loop gain T = -out/fb
-  ac dec 40 10 1g
+  setplot ac$&pm_run
   let gain_db = db(-v(out)/v(fb))
   let phase_deg = 180/pi*cph(-v(out)/v(fb))
 

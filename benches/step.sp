@@ -1,20 +1,23 @@
 * velt full-scale step, fast mode
 .include ../spice/velt_analog.spice
 .include supplies.inc
+* solve with KLU: about a fifth faster than Sparse on this circuit, same voltages to 1 nV
+* (carry sweep, typ, 2026-12-24); the kit notes bar KLU from .noise only
+.option klu
 .param up=1 cload=50p
 .param low={vddd*(1-up)} high={vddd*up}
 
-* all ten code pins edge together at 2 us, 1 ns, through 1 kohm
-vd9 d9_src 0 pwl(0 {low} 2u {low} 2.001u {high})
-vd8 d8_src 0 pwl(0 {low} 2u {low} 2.001u {high})
-vd7 d7_src 0 pwl(0 {low} 2u {low} 2.001u {high})
-vd6 d6_src 0 pwl(0 {low} 2u {low} 2.001u {high})
-vd5 d5_src 0 pwl(0 {low} 2u {low} 2.001u {high})
-vd4 d4_src 0 pwl(0 {low} 2u {low} 2.001u {high})
-vd3 d3_src 0 pwl(0 {low} 2u {low} 2.001u {high})
-vd2 d2_src 0 pwl(0 {low} 2u {low} 2.001u {high})
-vd1 d1_src 0 pwl(0 {low} 2u {low} 2.001u {high})
-vd0 d0_src 0 pwl(0 {low} 2u {low} 2.001u {high})
+* all ten code pins edge together at 0.5 us, 1 ns, through 1 kohm
+vd9 d9_src 0 pwl(0 {low} 0.5u {low} 0.501u {high})
+vd8 d8_src 0 pwl(0 {low} 0.5u {low} 0.501u {high})
+vd7 d7_src 0 pwl(0 {low} 0.5u {low} 0.501u {high})
+vd6 d6_src 0 pwl(0 {low} 0.5u {low} 0.501u {high})
+vd5 d5_src 0 pwl(0 {low} 0.5u {low} 0.501u {high})
+vd4 d4_src 0 pwl(0 {low} 0.5u {low} 0.501u {high})
+vd3 d3_src 0 pwl(0 {low} 0.5u {low} 0.501u {high})
+vd2 d2_src 0 pwl(0 {low} 0.5u {low} 0.501u {high})
+vd1 d1_src 0 pwl(0 {low} 0.5u {low} 0.501u {high})
+vd0 d0_src 0 pwl(0 {low} 0.5u {low} 0.501u {high})
 vmode mode_src 0 {vddd}
 rd9 d9_src d9 1k
 rd8 d8_src d8 1k
@@ -40,13 +43,13 @@ foreach dir 1 0
   reset
   * the save list is given after each reset, which would otherwise leave every node saved
   save v(vcap) v(out) v(xdut.xp.dac) v(xdut.xp.xbias.nr) v(xdut.xp.xcomp.foot) v(vrefh) v(vrefl)
-  tran 2n 7u
+  tran 2n 3.5u
 
   * running checks on the start, just before the edge
-  meas tran nr_start find v(xdut.xp.xbias.nr) at=1.9u
-  meas tran foot_start find v(xdut.xp.xcomp.foot) at=1.9u
-  meas tran out_start find v(out) at=1.9u
-  meas tran dac_start find v(xdut.xp.dac) at=1.9u
+  meas tran nr_start find v(xdut.xp.xbias.nr) at=0.4u
+  meas tran foot_start find v(xdut.xp.xcomp.foot) at=0.4u
+  meas tran out_start find v(out) at=0.4u
+  meas tran dac_start find v(xdut.xp.dac) at=0.4u
   let ibias_ua = nr_start/33e3*1e6
   let foot_pct = 100*(foot_start - 0.5)/2
   let out_mv = 1000*(out_start - dac_start)

@@ -148,7 +148,11 @@ Review of the first cut
        0b2a14e allowed four benches 90 minutes a run.
      - serious
      - R1; transfer_error and function run one code a run, so their runs spread over the cores;
-       no bench sets ``minutes``; transients are cut to one edge and the length it needs.
+       no bench sets ``minutes``; transients are cut to one edge and the length it needs, with
+       0.5 us of settled state before their first edge and 3 us after the edge that a settling
+       row times; the phase-margin bench reads its running checks from the operating point that
+       its ac analysis solves instead of solving it twice; the .dc and transient benches solve
+       with KLU.
      - The wall time of a clean-clone CI run in the README's run line, and each bench's time in
        *Bench times*.
    * - R3
