@@ -1,9 +1,7 @@
 * velt power-up in both supply orders
 .include ../spice/velt_analog.spice
 .include codes.inc
-* solve with KLU: about a fifth faster than Sparse on this circuit, same voltages to 1 nV
-* (carry sweep, typ, 2026-12-24); the kit notes bar KLU from .noise only
-.option klu
+* solve with Sparse: with KLU the slow_cold run stops while the supplies ramp (F8)
 .param code=512 mode=1 order=0
 
 * charge tolerance 1e-18 C in place of 1e-14: with the default, ngspice stopped the slow_cold

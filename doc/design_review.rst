@@ -151,8 +151,8 @@ Review of the first cut
        no bench sets ``minutes``; transients are cut to one edge and the length it needs, with
        0.5 us of settled state before their first edge and 3 us after the edge that a settling
        row times; the phase-margin bench reads its running checks from the operating point that
-       its ac analysis solves instead of solving it twice; the .dc and transient benches solve
-       with KLU.
+       its ac analysis solves instead of solving it twice; the .dc and transient benches but
+       the power-up one solve with KLU (design failures, F8).
      - The wall time of a clean-clone CI run in the README's run line, and each bench's time in
        *Bench times*.
    * - R3

@@ -126,3 +126,15 @@ below are those whose record survives, and each names where it was seen.
 - Fix: the function bench rounds the code before it takes the bits and the ideal level.
   `signoff sim signoff/velt.toml function --corner typ` then gives 0 wrong lines at all four codes
   and the same err_lsb as before (2026-12-24).
+
+## F8: the power-up transient stops at slow_cold with KLU
+
+- What failed: in the clean-clone CI run of commit fba3277 (2026-12-24), which set the KLU solver
+  in the power-up deck, the slow_cold run stopped at 7.14 us with "timestep too small" at code pin
+  d9, while the supplies ramp; the row powerup_state had no figure there and the run ended SIGNOFF
+  FAIL. The typ, slow_hot and fast_cold runs went through, and at typ the figures equalled the
+  Sparse run's (`signoff sim signoff/velt.toml powerup --corner typ`, 2026-12-24).
+- Cause: not proven. It is the stop of F4, at the same time and place; with KLU the charge
+  tolerance of F4 no longer carries the run through. No other setting was tried with KLU.
+- Fix: the power-up deck solves with Sparse again, as in commit ae4db08, whose CI run gave the row
+  a figure at all four corners. The other .dc and transient benches keep KLU.
