@@ -1,9 +1,7 @@
 * velt carry DNL at the buffer input
 .include ../spice/velt_path.spice
 .include supplies.inc
-* solve with KLU: about a fifth faster than Sparse on this circuit, same voltages to 1 nV
-* (carry sweep, typ, 2026-12-24); the kit notes bar KLU from .noise only
-.option klu
+.include klu.inc
 .param mode=1
 
 * sweep index n = 0..127 gives codes 0, 15, 16, 31, 32 .. 1007, 1008, 1023. The sweep runs down

@@ -1,9 +1,7 @@
 * velt function at one code, from its complement
 .include ../spice/velt_analog.spice
 .include supplies.inc
-* solve with KLU: about a fifth faster than Sparse on this circuit, same voltages to 1 nV
-* (carry sweep, typ, 2026-12-24); the kit notes bar KLU from .noise only
-.option klu
+.include klu.inc
 .param code=341
 .csparam code={code}
 .csparam supply={vdd}

@@ -1,9 +1,7 @@
 * velt mode change, settled and mid-step
 .include ../spice/velt_analog.spice
 .include supplies.inc
-* solve with KLU: about a fifth faster than Sparse on this circuit, same voltages to 1 nV
-* (carry sweep, typ, 2026-12-24); the kit notes bar KLU from .noise only
-.option klu
+.include klu.inc
 .param start=512 next=512 first=1 cload=50p case=0
 .csparam case={case}
 

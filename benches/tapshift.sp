@@ -1,9 +1,7 @@
 * velt global tap shift
 .include ../spice/velt_path.spice
 .include supplies.inc
-* solve with KLU: about a fifth faster than Sparse on this circuit, same voltages to 1 nV
-* (carry sweep, typ, 2026-12-24); the kit notes bar KLU from .noise only
-.option klu
+.include klu.inc
 .param mode=1
 
 * sweep the position k = 0..63 through codes 16 k

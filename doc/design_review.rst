@@ -122,6 +122,10 @@ Second review of the plan
 Review of the first cut
 -----------------------
 
+The figures in this table are the review's, read from the schematic benches and the clean-clone
+CI run of commit 0b2a14e, unless a row names another run; the figures of the two plan reviews
+above are estimates of the plan, made before any circuit was simulated.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 35 8 26 26

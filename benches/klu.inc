@@ -1,0 +1,4 @@
+* Solver of the .dc and transient benches: KLU, about a fifth faster than Sparse on this circuit,
+* with the same voltages to 1 nV (carry sweep, typ, 2026-12-24). The kit notes bar KLU from .noise;
+* the power-up deck stays on Sparse (design failures, F8).
+.option klu

@@ -2,7 +2,8 @@
 
 Each entry is a design failure met while building velt: what failed, its cause and its fix. The
 notes of the block work kept in the helpers' run folders were lost with those folders; the entries
-below are those whose record survives, and each names where it was seen.
+below are those whose record survives, and each names where it was seen. Every figure here is of
+the schematic netlists: nothing is drawn or extracted yet.
 
 ## F1: the whole macro's operating point takes a gmin ramp at every code
 
