@@ -27,18 +27,22 @@ the global compensation current source).
 
 ## Results
 
-The table below is signoff's spec/table.md from the clean-clone CI run of commit c416cbd on
-2026-12-24: `bash .ci/run` in a fresh clone with an empty HOME, on this machine's 8 cores, eight
-runs at once. It runs pytest on the extractors, then `signoff run signoff/velt.toml` at the corners
-typ, slow_cold, slow_hot and fast_cold (rows that name fewer say so; carry_dnl and offset_sigma
-with 30 mismatch samples a corner), on the schematic netlists; no figure here is extracted, since
-nothing is drawn yet. The run took 38 minutes 34 seconds of wall time and ended SIGNOFF OPEN: every
-binding row that has a bench is met at every corner it names, and what stays open is listed in
-`signoff/pending`: the INL and model-match rows wait for the Verilog-A model, and the logic and
-flow rows for velt_ctrl. Only SIGNOFF PASS is signed off. The margin column is the distance from
-the least or greatest figure to the limit, taken from the table's own columns. Stretch rows gate
-nothing: the integrated noise is over its stretch limit at slow_hot, and the worst gate voltages at
-fast_cold (3.6 V) are over the 3.3 V rating, for the datasheet's exceptions.
+Run line: `bash .ci/run` in a fresh clone of commit cfb1be5 with an empty HOME, on 8 cores with
+eight runs at once, 2026-12-24; corners typ, slow_cold, slow_hot and fast_cold; 30 mismatch samples
+a corner for carry_dnl and offset_sigma; schematic view; wall time 37 minutes 26 seconds; SIGNOFF
+OPEN.
+
+The table below is signoff's spec/table.md from that run, with a margin column added. The run is
+pytest on the extractors, then `signoff run signoff/velt.toml` at the corners typ, slow_cold,
+slow_hot and fast_cold (rows that name fewer say so; carry_dnl and offset_sigma with 30 mismatch
+samples a corner), on the schematic netlists; no figure here is extracted, since nothing is drawn
+yet. It ended SIGNOFF OPEN: every binding row that has a bench is met at every corner it names, and
+what stays open is listed in `signoff/pending`: the INL and model-match rows wait for the Verilog-A
+model, the logic and flow rows for velt_ctrl, and the three missed stretch figures stand there too.
+Only SIGNOFF PASS is signed off. The margin column is the distance from the least or greatest
+figure to the limit, taken from the table's own columns. Stretch rows gate nothing: the integrated
+noise is over its stretch limit at slow_hot, and the worst gate voltages at fast_cold (3.6 V) are
+over the 3.3 V rating, for the datasheet's exceptions.
 
 Each bench's run times in that run are in `doc/bench_times.md`. The clean-clone CI run of commit
 ae4db08 on the same machine took 67 minutes and ended SIGNOFF OPEN; commit fba3277 shortened the
@@ -49,8 +53,10 @@ BENCH --corner typ`, 2026-12-24: all equal but the settling times, which read th
 after the edge in place of 3.5 us (mode change) or 5 us (step): 0.679 to 0.644 us in mode-change
 case 0, 1.029 to 1.035 us in case 6, and 1.3021 to 1.3023 us for the step); its CI run took 39
 minutes and failed on the power-up bench at slow_cold, which went back to Sparse in c416cbd
-(`doc/failures.md`, F8). The review findings and the tests that cover them are in
-`doc/design_review.rst`.
+(`doc/failures.md`, F8). The CI run of c416cbd took 38 minutes 34 seconds and ended SIGNOFF OPEN
+with the figures of the table; cfb1be5 moved the KLU option into one include file and put the
+missed stretch figures on the pending list. The review findings and the tests that cover them are
+in `doc/design_review.rst`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Margin at the worst corner | Status |
 |---|---|---|---|---|---|---|---|---|
