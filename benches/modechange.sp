@@ -53,7 +53,7 @@ alterparam first = $&m
 reset
 * the save list is given after the reset: set before it, every node was kept, about 4 GB a
 * run, and the fast_cold run was killed for want of memory with eight runs at once (2026-12-24)
-save v(vcap) v(out) v(xdut.xp.dac) v(xdut.xp.xbias.nr) v(xdut.xp.xcomp.foot)
+save v(vcap) v(out) v(xdut.xp.dac) v(xdut.xp.xbias.nr) v(xdut.xp.xcomp.foot) v(mode_src)
 tran 2n 4u
 
 * running checks on the start, before the code step
@@ -67,9 +67,9 @@ let out_mv = 1000*(out_start - dac_start)
 let alive = (ibias_ua gt 1.25) & (ibias_ua lt 5) & (abs(foot_pct) lt 5) & (abs(out_mv) lt 5)
 echo "case $&case: start $&s next $&n fast $&m: ibias_ua $&ibias_ua foot_pct $&foot_pct out_mv $&out_mv"
 
-* trace for the settling extractor, only from a running start
+* trace for the settling extractor, with the mode source whose edge it times from, only from a running start
 if alive
-  wrdata mc.dat v(vcap)
+  wrdata mc.dat v(vcap) v(mode_src)
 else
   echo "running checks fail, no trace"
 end

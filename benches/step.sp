@@ -40,7 +40,7 @@ foreach dir 1 0
   alterparam up = $dir
   reset
   * the save list is given after each reset, which would otherwise leave every node saved
-  save v(vcap) v(out) v(xdut.xp.dac) v(xdut.xp.xbias.nr) v(xdut.xp.xcomp.foot) v(vrefh) v(vrefl)
+  save v(vcap) v(out) v(xdut.xp.dac) v(xdut.xp.xbias.nr) v(xdut.xp.xcomp.foot) v(vrefh) v(vrefl) v(d0_src)
   tran 2n 3.5u
 
   * running checks on the start, just before the edge
@@ -54,12 +54,12 @@ foreach dir 1 0
   let alive = (ibias_ua gt 1.25) & (ibias_ua lt 5) & (abs(foot_pct) lt 5) & (abs(out_mv) lt 5)
   echo "up $dir: ibias_ua $&ibias_ua foot_pct $&foot_pct out_mv $&out_mv"
 
-  * traces for the settling extractor, only from a running start
+  * traces for the settling extractor, with the bit-0 source whose edge it times from, only from a running start
   if alive & ($dir eq 1)
-    wrdata step.dat v(vcap)
+    wrdata step.dat v(vcap) v(d0_src)
   end
   if alive & ($dir eq 0)
-    wrdata down.dat v(vcap)
+    wrdata down.dat v(vcap) v(d0_src)
   end
   if alive eq 0
     echo "up $dir: running checks fail, no trace"

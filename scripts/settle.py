@@ -18,8 +18,11 @@ def run_path(name):
     return name
 
 
-def read_trace(path):
-    """Time and value columns of an ngspice wrdata file (first two columns)."""
+def read_trace(path, column=1):
+    """Time and value columns of an ngspice wrdata file.
+
+    wrdata writes each vector as a time and a value column: column 1 is the first vector's
+    value, column 3 the second's."""
     times, values = [], []
     try:
         with open(path) as handle:
@@ -31,10 +34,10 @@ def read_trace(path):
         fields = line.split()
         if not fields or fields[0].startswith("#"):
             continue
-        if len(fields) < 2:
-            raise TraceError(f"{path}:{number}: expected time and value, got {line!r}")
+        if len(fields) < column + 1:
+            raise TraceError(f"{path}:{number}: expected {column + 1} columns, got {line!r}")
         try:
-            time, value = float(fields[0]), float(fields[1])
+            time, value = float(fields[column - 1]), float(fields[column])
         except ValueError:
             raise TraceError(f"{path}:{number}: not a number in {line!r}")
         if not (math.isfinite(time) and math.isfinite(value)):
@@ -58,6 +61,20 @@ def value_at(times, values, when):
             share = (when - times[index - 1]) / span
             return values[index - 1] + share * (values[index] - values[index - 1])
     raise TraceError(f"time {when:g} s is past the end of the trace")
+
+
+def edge_time(times, values, share=0.01):
+    """Start of the edge in a source trace: the first time it leaves its first value by share of
+    its whole swing (first to last value), interpolated between points."""
+    swing = values[-1] - values[0]
+    if swing == 0:
+        raise TraceError("the edge trace has no edge")
+    level = values[0] + share * swing
+    for index in range(1, len(times)):
+        if (values[index] - level) * (values[index - 1] - level) <= 0 and values[index] != values[index - 1]:
+            part = (level - values[index - 1]) / (values[index] - values[index - 1])
+            return times[index - 1] + part * (times[index] - times[index - 1])
+    raise TraceError("the edge trace never crosses its 1 % level")
 
 
 def settling_time(times, values, t0, band, final_time=None, hold_share=0.2):
@@ -93,7 +110,10 @@ def settling_time(times, values, t0, band, final_time=None, hold_share=0.2):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="settling time into a band around the final value")
-    parser.add_argument("--t0", type=float, required=True, help="edge time, s")
+    start = parser.add_mutually_exclusive_group(required=True)
+    start.add_argument("--t0", type=float, help="edge time, s")
+    start.add_argument("--edge", action="store_true",
+                       help="take the edge time from the file's second vector (the source that steps)")
     parser.add_argument("--band", type=float, required=True, help="half width of the band, V")
     parser.add_argument("--final-time", type=float, help="time of the final value, s (default: last point)")
     parser.add_argument("--name", default="settle_us", help="figure name")
@@ -104,7 +124,11 @@ def main(argv=None):
     for name in args.files:
         try:
             times, values = read_trace(run_path(name))
-            seconds = settling_time(times, values, args.t0, args.band, args.final_time)
+            t0 = args.t0
+            if args.edge:
+                t0 = edge_time(*read_trace(run_path(name), column=3))
+                print(f"settle: {name}: edge at {t0 * 1e6:.6f} us")
+            seconds = settling_time(times, values, t0, args.band, args.final_time)
         except TraceError as error:
             print(f"settle: error: {name}: {error}", file=sys.stderr)
             failed = True

@@ -92,3 +92,36 @@ def test_edge_outside_record_raises():
     times, values = exponential(0.5, 2.5, 0.2e-6)
     with pytest.raises(settle.TraceError, match="outside"):
         settle.settling_time(times, values, 20e-6, 1e-3)
+
+
+def write_with_edge(tmp_path, times, values, t_edge, name="trace.dat"):
+    """A wrdata file of two vectors: the trace, and a 1 ns source edge at t_edge."""
+    edge = [0.0 if t <= t_edge else min(1.2, 1.2 * (t - t_edge) / 1e-9) for t in times]
+    path = tmp_path / name
+    path.write_text("".join(f" {t:.9e}  {v:.9e}  {t:.9e}  {e:.9e}\n" for t, v, e in zip(times, values, edge)))
+    return path
+
+
+def test_edge_time_from_source_trace():
+    times = [i * 1e-10 for i in range(100)]
+    edge = [0.0 if t <= 5e-9 else min(1.0, (t - 5e-9) / 1e-9) for t in times]
+    assert settle.edge_time(times, edge) == pytest.approx(5.01e-9, abs=1e-12)
+
+
+def test_flat_source_trace_has_no_edge():
+    with pytest.raises(settle.TraceError, match="no edge"):
+        settle.edge_time([0.0, 1.0, 2.0], [1.2, 1.2, 1.2])
+
+
+def test_cli_takes_edge_from_file(tmp_path, capsys):
+    times, values = exponential(0.5, 2.5, 0.2e-6)
+    path = write_with_edge(tmp_path, times, values, 1e-6)
+    assert settle.main(["--edge", "--band", "1.953125e-3", str(path)]) == 0
+    out = capsys.readouterr().out
+    value = float(out.split("settle_us = ")[1].split()[0])
+    assert value == pytest.approx(0.2 * math.log(2.0 / 1.953125e-3), rel=0.01)
+
+
+def test_cli_edge_needs_second_vector(capsys, tmp_path):
+    path = write(tmp_path, *exponential(0.5, 2.5, 0.2e-6))
+    assert settle.main(["--edge", "--band", "1e-3", str(path)]) == 2
