@@ -24,3 +24,20 @@ test: deps
 	$(SIGNOFF) run $(CONFIG); status=$$?; \
 	echo "== signoff/pending: what is not met or not built"; cat signoff/pending; \
 	exit $$status
+
+# the drawn core: layout, its checks and its extraction (signoff/core.toml)
+.PHONY: layout drc lvs pex layout-png
+layout:
+	$(PYTHON) layout/core.py build/layout/core.gds
+
+drc: layout
+	$(SIGNOFF) run signoff/core.toml --only drc
+
+lvs: layout
+	$(SIGNOFF) run signoff/core.toml --only lvs
+
+pex: layout
+	$(SIGNOFF) extract signoff/core.toml core
+
+layout-png: layout
+	$(PYTHON) layout/plot.py build/layout/core.gds doc/core.png

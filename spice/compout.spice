@@ -16,7 +16,5 @@ xmn1 sn ng vss vss sg13_hv_nmos w=20u l=10u ng=1 as=7.6p ad=7.6p ps=40.76u pd=40
 * 10u/2u cascode, the sense cascode's twin
 xmn2 vl ncg sn vss sg13_hv_nmos w=10u l=2u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u
 
-* wire loads
-Cw_sp sp vss 5f
-Cw_sn sn vss 5f
+* no wire loads: the core is drawn, and its extraction gives them
 .ends compout
