@@ -1,0 +1,56 @@
+"""Plot a drawn layout to a small PNG: plot.py IN.gds OUT.png
+
+The title names the commit of layout/core.py that drew it (and says so if the script differs
+from that commit)."""
+import subprocess
+import sys
+
+import gdstk
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+from matplotlib.collections import PolyCollection  # noqa: E402
+
+# layers drawn, bottom to top: (layer, datatype), name, colour
+LAYERS = [
+    ((31, 0), "NWell", "#c8e6c9"),
+    ((1, 0), "Activ", "#2e7d32"),
+    ((52, 0), "rppd body", "#8d6e63"),
+    ((5, 0), "GatPoly", "#d32f2f"),
+    ((8, 0), "Metal1", "#1565c0"),
+    ((10, 0), "Metal2", "#f9a825"),
+    ((30, 0), "Metal3", "#6a1b9a"),
+]
+
+gds, png = sys.argv[1], sys.argv[2]
+
+# name the commit of the script that drew the layout
+commit = subprocess.run(["git", "log", "-1", "--format=%h", "--", "layout/core.py"],
+                        capture_output=True, text=True).stdout.strip() or "uncommitted"
+dirty = subprocess.run(["git", "diff", "--quiet", "HEAD", "--", "layout/core.py"]).returncode
+drawn_by = f"layout/core.py at {commit}" + (" with changes" if dirty else "")
+
+# flatten the top cell and draw each layer's polygons
+top = gdstk.read_gds(gds).top_level()[0]
+polygons = top.get_polygons()
+fig, ax = plt.subplots(figsize=(8, 6.2), dpi=100)
+for (layer, datatype), name, colour in LAYERS:
+    shapes = [p.points for p in polygons if p.layer == layer and p.datatype == datatype]
+    alpha = 0.35 if layer in (31, 10, 30) else 0.8
+    ax.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none",
+                                     alpha=alpha, label=name))
+for text in top.labels:
+    if text.texttype == 2:
+        ax.annotate(text.text, text.origin, fontsize=5, color="black")
+(x0, y0), (x1, y1) = top.bounding_box()
+ax.set_xlim(x0 - 2, x1 + 2)
+ax.set_ylim(y0 - 2, y1 + 2)
+ax.set_aspect("equal")
+ax.set_xlabel("x (um)")
+ax.set_ylabel("y (um)")
+ax.set_title(f"velt core: dec4 and compout below, cstring above; {drawn_by}", fontsize=9)
+ax.legend(loc="upper left", fontsize=6, ncol=2)
+fig.tight_layout()
+fig.savefig(png, dpi=100)
+print(f"plot.py: wrote {png} from {gds} ({drawn_by})")

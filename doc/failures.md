@@ -139,3 +139,35 @@ the schematic netlists: nothing is drawn or extracted yet.
   tolerance of F4 no longer carries the run through. No other setting was tried with KLU.
 - Fix: the power-up deck solves with Sparse again, as in commit ae4db08, whose CI run gave the row
   a figure at all four corners. The other .dc and transient benches keep KLU.
+
+## F9: the drawn dec4's PMOS lay over 20 um from an N-well tie
+
+- What failed: the first drawn core (`signoff run signoff/core.toml --only drc,lvs`, 2026-12-25)
+  broke the kit's rule LU.a at all 30 PMOS of dec4: the lower ends of the 16 um devices lay about
+  23 um from the one N-well tie strip, which ran above their select tracks.
+- Cause: the strip was the only tie in the well; the PMOS gate contacts and the eight select
+  tracks stand between it and the devices.
+- Fix: layout/core.py gives the well a 1 um tie column at each end of the row and between the four
+  groups of gates (8, 7, 7, 8), each in a slot of its own, joined to the strip on Metal1. A first
+  try put columns in the 1.8 um gaps between gates: they came 0.2 um from the next PMOS's Activ
+  (Act.b, pSD.d1) and their contacts overlapped the strip's (Cnt.b). With the slots, DRC found
+  no error.
+
+## F10: compout's cascode xmp2 lost its gate in LVS
+
+- What failed: LVS of the same first core: pcg lacked one PMOS gate, and an unmatched net held
+  xmp2's gate alone.
+- Cause: the gate contact of the 10u/2u cascode was drawn at the top of the 20u/4u source beside
+  it, 10 um above its own poly end.
+- Fix: the contact sits at y = the cascode's own W. DRC and LVS then passed (the same command).
+
+## F11: the core's tap-DNL bench read solver tolerance
+
+- What failed: the first run of benches/coretaps.sp on the extracted core (`signoff sim
+  signoff/core.toml coretaps --corner typ`, 2026-12-25) gave DNL of +0.0068 and -0.0067 LSB at
+  the steps into and out of code 8, and below 0.001 LSB elsewhere.
+- Cause: solver tolerance, as the fix shows: the configuration's reltol of 1e-4 allows some
+  150 uV at 1.5 V, and the tap steps are 2 mV, so the 13 uV seen at code 8 (reached from code 7
+  with all four bits switching) is 0.007 LSB.
+- Fix: the deck sets `.option reltol=1e-7 vntol=1e-9` after the configuration's options; the
+  same run then gave a smooth -8.8e-5 to +8.6e-5 LSB over the 15 steps.
