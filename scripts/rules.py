@@ -29,12 +29,12 @@ those of the same deck's default rule values (LU_b, M1_e, M1_e_w, M1_e_cr, Mn_e,
 """
 
 import argparse
-import bisect
 import math
 import os
 import sys
 
 import gdstk
+import numpy as np
 
 # Kit's KLayout DRC deck, layer definitions: activ_drw, psd_drw, nsd_block, nwell_drw,
 # pwell_block, cont_drw, ind_drw
@@ -52,6 +52,7 @@ GRID = 0.005          # kit's 5 nm grid
 ALLOW = 0.002         # um beyond 20 um that still counts as within: below half the grid,
                       # so that no grid edge lies on the grown ties' edge
 STEP = 0.001          # distance resolution of the halving search
+TILE = 50.0           # um, side of the tiles in which N+ is measured against nearby ties
 
 # Kit's KLayout DRC deck, layer definitions (metal1_drw 8/0, metal2_drw 10/0, metal3_drw
 # 30/0, metal4_drw 50/0, metal5_drw 67/0, topmetal2_drw 134/0) and default rule values
@@ -124,31 +125,49 @@ def read_top(path, top):
 
 # LU.b
 
+def boxes(polygons):
+    """Bounding boxes as an array of rows x0, y0, x1, y1."""
+    if not polygons:
+        return np.zeros((0, 4))
+    return np.array([[*p.bounding_box()[0], *p.bounding_box()[1]] for p in polygons])
+
+
+def near(frame, polygons, frames, margin):
+    """The polygons whose boxes come within margin of the box frame."""
+    x0, y0, x1, y1 = frame
+    keep = ((frames[:, 0] <= x1 + margin) & (frames[:, 2] >= x0 - margin)
+            & (frames[:, 1] <= y1 + margin) & (frames[:, 3] >= y0 - margin))
+    return [polygons[k] for k in np.flatnonzero(keep)]
+
+
 def substrate_ties(pplus, cont):
     """The pSD Activ polygons outside NWell that hold the centre of a Cont."""
-    centres = [centre(c) for c in cont]
+    if not cont:
+        return []
+    frames = boxes(cont)
+    centres = (frames[:, :2] + frames[:, 2:]) / 2
     ties = []
     for polygon in pplus:
         (x0, y0), (x1, y1) = polygon.bounding_box()
-        near = [(x, y) for x, y in centres if x0 <= x <= x1 and y0 <= y <= y1]
-        if near and any(gdstk.inside(near, [polygon])):
+        inner = centres[(centres[:, 0] >= x0) & (centres[:, 0] <= x1)
+                        & (centres[:, 1] >= y0) & (centres[:, 1] <= y1)]
+        if len(inner) and any(gdstk.inside(inner.tolist(), [polygon])):
             ties.append(polygon)
     return ties
 
 
 def farthest(area, ties, low, high):
-    """Largest distance from a point of area to the ties, and its place, by halving."""
+    """Largest distance from a point of area to the ties (between low and high), by halving,
+    and a place near that point."""
     while high - low > STEP:
         middle = (low + high) / 2
         if real(minus(area, grow(ties, middle))):
             low = middle
         else:
             high = middle
-    left = real(minus(area, grow(ties, low)))
-    boxes = [p.bounding_box() for p in left] or [p.bounding_box() for p in area]
-    x = (min(b[0][0] for b in boxes) + max(b[1][0] for b in boxes)) / 2
-    y = (min(b[0][1] for b in boxes) + max(b[1][1] for b in boxes)) / 2
-    return high, (x, y)
+    left = real(minus(area, grow(ties, low))) or area
+    (x0, y0, x1, y1) = boxes(left).T
+    return high, ((x0.min() + x1.max()) / 2, (y0.min() + y1.max()) / 2)
 
 
 def lu_b(layers):
@@ -156,24 +175,44 @@ def lu_b(layers):
     outside = layers.get(NWELL, []) + layers.get(PWELL_BLOCK, [])
     activ = merged(layers.get(ACTIV, []))
     psd = layers.get(PSD, [])
-    nplus = minus(minus(activ, psd + layers.get(NSD_BLOCK, [])), outside)
+    nplus = real(minus(minus(activ, psd + layers.get(NSD_BLOCK, [])), outside))
     pplus = minus(gdstk.boolean(activ, psd, "and", precision=PRECISION) if psd else [], outside)
     ties = substrate_ties(pplus, layers.get(CONT, []))
-    nplus = real(nplus)
     if not nplus:
         return [], 0.0, 0, len(ties)
     if not ties:
         return [(centre(p), math.inf) for p in nplus], math.inf, len(nplus), 0
 
+    # Cut the N+ area into tiles, each measured against the ties that can reach it
+    nplus_frames, tie_frames = boxes(nplus), boxes(ties)
+    reach = LU_B + ALLOW + STEP
+    x0, y0 = nplus_frames[:, :2].min(axis=0)
+    x1, y1 = nplus_frames[:, 2:].max(axis=0)
+    left, worst = [], 0.0
+    for tx in np.arange(x0, x1, TILE):
+        for ty in np.arange(y0, y1, TILE):
+            frame = (tx, ty, tx + TILE, ty + TILE)
+            inner = near(frame, nplus, nplus_frames, 0.0)
+            if not inner:
+                continue
+            area = real(gdstk.boolean(inner, gdstk.rectangle(frame[:2], frame[2:]), "and",
+                                      precision=PRECISION))
+            if not area:
+                continue
+            local = near(frame, ties, tie_frames, reach)
+            out = real(minus(area, grow(local, LU_B + ALLOW)))
+            left += out
+            # Raise the largest distance found where this tile holds a point farther
+            if not out and real(minus(area, grow(local, worst))):
+                worst, _ = farthest(area, local, worst, LU_B + ALLOW)
+
+    # Find each violation's largest distance against the ties near it
     violations = []
-    for piece in real(minus(nplus, grow(ties, LU_B + ALLOW))):
-        high, near = bound(piece, ties)
-        distance, place = farthest([piece], near, LU_B, high)
+    for piece in real(merged(left)):
+        high, candidates = bound(piece, ties, tie_frames)
+        distance, place = farthest([piece], candidates, LU_B, high)
         violations.append((place, distance))
-    if violations:
-        worst = max(distance for _, distance in violations)
-    else:
-        worst, _ = farthest(nplus, ties, 0.0, LU_B + ALLOW)
+        worst = max(worst, distance)
     return violations, worst, len(nplus), len(ties)
 
 
@@ -182,106 +221,72 @@ def centre(polygon):
     return ((x0 + x1) / 2, (y0 + y1) / 2)
 
 
-def bound(piece, ties):
+def bound(piece, ties, tie_frames):
     """A distance no point of piece exceeds, and the ties that can be nearest."""
     (x0, y0), (x1, y1) = piece.bounding_box()
-    corners = [(x0, y0), (x0, y1), (x1, y0), (x1, y1)]
-    high = min(max(math.dist(c, tie.points[0]) for c in corners) for tie in ties)
-    near = []
-    for tie in ties:
-        (a0, b0), (a1, b1) = tie.bounding_box()
-        dx = max(a0 - x1, x0 - a1, 0.0)
-        dy = max(b0 - y1, y0 - b1, 0.0)
-        if math.hypot(dx, dy) <= high:
-            near.append(tie)
-    return high + STEP, near
+    corners = np.array([(x0, y0), (x0, y1), (x1, y0), (x1, y1)])
+    firsts = np.array([tie.points[0] for tie in ties])
+    reach = np.hypot(corners[:, None, 0] - firsts[None, :, 0],
+                     corners[:, None, 1] - firsts[None, :, 1]).max(axis=0)
+    high = reach.min() + STEP
+    return high, near((x0, y0, x1, y1), ties, tie_frames, high)
 
 
 # Wide-metal spacing
 
-def edges(polygons):
-    """Edges of merged polygons as (start, end, outward normal, unit direction); the two
-    coincident edges of a keyhole cut (gdstk joins a hole to its outline so) fall out."""
-    found = []
+class Side:
+    """The edges of one layer that share one outward normal n, sorted by their offset c along
+    n, with their spans lo..hi along r, n turned a quarter counterclockwise."""
+
+    def __init__(self, n, starts, ends):
+        self.n = n
+        self.r = np.array([-n[1], n[0]])
+        c = starts @ n
+        a, b = starts @ self.r, ends @ self.r
+        order = np.argsort(c, kind="stable")
+        self.c = c[order]
+        self.lo = np.minimum(a, b)[order]
+        self.hi = np.maximum(a, b)[order]
+
+
+def sides(polygons):
+    """The edges of merged polygons by outward normal (a dict of Side by rounded normal)."""
+    starts, ends = [], []
     for polygon in polygons:
-        points = [tuple(p) for p in polygon.points]
-        twice = sum(p[0] * q[1] - q[0] * p[1] for p, q in zip(points, points[1:] + points[:1]))
-        turn = 1.0 if twice > 0 else -1.0          # interior on the left when counterclockwise
-        for p, q in zip(points, points[1:] + points[:1]):
-            length = math.dist(p, q)
-            if length < TINY:
-                continue
-            t = ((q[0] - p[0]) / length, (q[1] - p[1]) / length)
-            found.append((p, q, (turn * t[1], -turn * t[0]), t))
-    ends = {(round_point(p), round_point(q)) for p, q, _, _ in found}
-    return [e for e in found if (round_point(e[1]), round_point(e[0])) not in ends]
+        p = polygon.points
+        q = np.roll(p, -1, axis=0)
+        if np.sum(p[:, 0] * q[:, 1] - q[:, 0] * p[:, 1]) < 0:
+            p, q = q, p                       # make the interior lie left of each edge
+        starts.append(p)
+        ends.append(q)
+    if not starts:
+        return {}
+    p, q = np.concatenate(starts), np.concatenate(ends)
+    d = q - p
+    length = np.hypot(d[:, 0], d[:, 1])
+    keep = length > TINY
+    p, q, d, length = p[keep], q[keep], d[keep], length[keep]
+    normals = np.stack([d[:, 1], -d[:, 0]], axis=1) / length[:, None]
+    keys = np.rint(normals * 1e6).astype(np.int64)
+    found = {}
+    for k in np.unique(keys, axis=0):
+        mask = np.all(keys == k, axis=1)
+        n = k / np.hypot(*k)
+        found[(int(k[0]), int(k[1]))] = Side(n, p[mask], q[mask])
+    return found
 
 
-def round_point(p):
-    return (round(p[0], 5), round(p[1], 5))
-
-
-def on_outline(wide_edges, metal_groups):
-    """The parts of wide edges that lie on an edge of the metal, with the same normal."""
-    pieces = []
-    for edge in wide_edges:
-        p, _, n, t = edge
-        c = p[0] * n[0] + p[1] * n[1]
-        offsets, group = metal_groups.get(key(n), ([], []))
-        lo, hi = span(edge, t)
-        for k in range(bisect.bisect_left(offsets, c - TINY), bisect.bisect_right(offsets, c + TINY)):
-            a, b = span(group[k], t)
-            a, b = max(lo, a), min(hi, b)
-            if b - a > TINY:
-                start = (a * t[0] + c * n[0], a * t[1] + c * n[1])
-                end = (b * t[0] + c * n[0], b * t[1] + c * n[1])
-                pieces.append((start, end, n, t))
-    return pieces
-
-
-def key(normal):
-    return (round(normal[0], 6) + 0.0, round(normal[1], 6) + 0.0)
-
-
-def by_normal(edge_list):
-    """Edges grouped by outward normal, each group sorted by its offset along the normal."""
-    groups = {}
-    for edge in edge_list:
-        p, _, n, _ = edge
-        groups.setdefault(key(n), []).append((p[0] * n[0] + p[1] * n[1], edge))
-    for group in groups.values():
-        group.sort(key=lambda item: item[0])
-    return {k: ([c for c, _ in g], [e for _, e in g]) for k, g in groups.items()}
-
-
-def span(edge, t):
-    p, q, _, _ = edge
-    a, b = p[0] * t[0] + p[1] * t[1], q[0] * t[0] + q[1] * t[1]
-    return min(a, b), max(a, b)
-
-
-def width_behind(edge, wide_groups):
-    """Distance from a wide edge to the nearest overlapping opposite edge of the wide part."""
-    p, _, n, t = edge
-    c = p[0] * n[0] + p[1] * n[1]
-    offsets, group = wide_groups.get(key((-n[0], -n[1])), ([], []))
-    lo, hi = span(edge, t)
-    for k in range(bisect.bisect_left(offsets, -c + TINY), len(offsets)):
-        a, b = span(group[k], t)
-        if min(hi, b) - max(lo, a) > TINY:
-            return offsets[k] + c
-    return float("nan")
-
-
-def open_stretches(lo, hi, c1, c2, n, t, metal):
-    """Parts of [lo, hi] along t where the gap from c1 to c2 along n holds no metal."""
+def open_stretches(lo, hi, c1, c2, n, r, metal, frames):
+    """Parts of lo..hi along r where the gap from c1 to c2 along n holds no metal."""
     def at(u, v):
-        return (u * t[0] + v * n[0], u * t[1] + v * n[1])
+        return (u * r[0] + v * n[0], u * r[1] + v * n[1])
     strip = [at(lo, c1 + SIDE), at(hi, c1 + SIDE), at(hi, c2 - SIDE), at(lo, c2 - SIDE)]
+    xs, ys = [x for x, _ in strip], [y for _, y in strip]
+    local = near((min(xs), min(ys), max(xs), max(ys)), metal, frames, 0.0)
     blocked = []
-    for piece in real(gdstk.boolean(gdstk.Polygon(strip), metal, "and", precision=PRECISION)):
-        along = [x * t[0] + y * t[1] for x, y in piece.points]
-        blocked.append((min(along), max(along)))
+    for piece in real(gdstk.boolean(gdstk.Polygon(strip), local, "and", precision=PRECISION)):
+        along = piece.points @ r
+        blocked.append((along.min(), along.max()))
     stretches, start = [], lo
     for a, b in sorted(blocked):
         if a > start:
@@ -292,6 +297,20 @@ def open_stretches(lo, hi, c1, c2, n, t, metal):
     return stretches
 
 
+def width_behind(side, k, opposite):
+    """Distance from edge k of a wide side to the nearest overlapping edge of the opposite
+    side of the same wide part."""
+    if opposite is None:
+        return math.nan
+    # the opposite side's offsets along n are -opposite.c, its spans along r are -hi..-lo
+    c1, lo, hi = side.c[k], side.lo[k], side.hi[k]
+    behind = -opposite.c
+    for j in np.argsort(-behind):
+        if behind[j] < c1 - TINY and min(hi, -opposite.lo[j]) - max(lo, -opposite.hi[j]) > TINY:
+            return c1 - behind[j]
+    return math.nan
+
+
 def wide_space(layers):
     """Violations (rule, layer, place, space, width, run), wide parts, skew edges."""
     violations, wide_count, skew = [], 0, 0
@@ -299,44 +318,42 @@ def wide_space(layers):
         metal = merged(layers.get(layer, []))
         if not metal:
             continue
-        metal_edges = edges(metal)
-        skew += sum(1 for _, _, n, _ in metal_edges if abs(n[0] * n[1]) > TINY)
-        metal_groups = by_normal(metal_edges)
+        frames = boxes(metal)
+        metal_sides = sides(metal)
+        skew += sum(len(s.c) for k, s in metal_sides.items() if k[0] and k[1])
         base = minus(metal, layers.get(IND, [])) if name == "TopMetal2" else metal
         for rule, wider, run, space in rules:
             shrunk = gdstk.offset(base, -wider / 2, join="miter", precision=PRECISION)
-            wide = real(gdstk.boolean(
-                gdstk.offset(shrunk, wider / 2, join="miter", precision=PRECISION) if shrunk else [],
-                metal, "and", precision=PRECISION)) if shrunk else []
+            grown = gdstk.offset(shrunk, wider / 2, join="miter", precision=PRECISION) if shrunk else []
+            wide = real(gdstk.boolean(grown, metal, "and", precision=PRECISION)) if grown else []
             wide_count += len(wide)
-            wide_groups = by_normal(edges(wide))
-            wide_edges = on_outline(edges(wide), metal_groups)
+            wide_sides = sides(wide)
             seen = set()
-            for edge in wide_edges:
-                p, _, n, t = edge
-                c1 = p[0] * n[0] + p[1] * n[1]
-                offsets, group = metal_groups.get(key((-n[0], -n[1])), ([], []))
-                # offsets of facing edges are -c2 along their own normal -n
-                first = bisect.bisect_left(offsets, -(c1 + space) + TINY)
-                last = bisect.bisect_right(offsets, -(c1 + TINY))
-                lo1, hi1 = span(edge, t)
-                for k in range(first, last):
-                    c2 = -offsets[k]
-                    lo2, hi2 = span(group[k], t)
-                    lo, hi = max(lo1, lo2), min(hi1, hi2)
-                    if hi - lo <= run + TINY:
-                        continue
-                    for a, b in open_stretches(lo, hi, c1, c2, n, t, metal):
-                        if b - a <= run + TINY:
+            for key, side in wide_sides.items():
+                facing = metal_sides.get((-key[0], -key[1]))
+                if facing is None:
+                    continue
+                # offsets of the facing edges along n, and their spans along r
+                c2s, lo2s, hi2s = -facing.c[::-1], -facing.hi[::-1], -facing.lo[::-1]
+                firsts = np.searchsorted(c2s, side.c + TINY, "left")
+                lasts = np.searchsorted(c2s, side.c + space - TINY, "left")
+                for k in np.flatnonzero(lasts > firsts):
+                    c1 = side.c[k]
+                    for j in range(firsts[k], lasts[k]):
+                        lo, hi = max(side.lo[k], lo2s[j]), min(side.hi[k], hi2s[j])
+                        if hi - lo <= run + TINY:
                             continue
-                        u, v = (a + b) / 2, (c1 + c2) / 2
-                        place = (u * t[0] + v * n[0], u * t[1] + v * n[1])
-                        mark = (rule, round(place[0], 4), round(place[1], 4), round(b - a, 4))
-                        if mark in seen:
-                            continue
-                        seen.add(mark)
-                        violations.append((rule, name, place, c2 - c1,
-                                           width_behind(edge, wide_groups), b - a))
+                        for a, b in open_stretches(lo, hi, c1, c2s[j], side.n, side.r, metal, frames):
+                            if b - a <= run + TINY:
+                                continue
+                            u, v = (a + b) / 2, (c1 + c2s[j]) / 2
+                            place = (u * side.r[0] + v * side.n[0], u * side.r[1] + v * side.n[1])
+                            mark = (rule, round(place[0], 4), round(place[1], 4), round(b - a, 4))
+                            if mark in seen:
+                                continue
+                            seen.add(mark)
+                            width = width_behind(side, k, wide_sides.get((-key[0], -key[1])))
+                            violations.append((rule, name, place, c2s[j] - c1, width, b - a))
     return violations, wide_count, skew
 
 
