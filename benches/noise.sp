@@ -1,7 +1,15 @@
 * velt output noise, quiet mode
 .include ../spice/velt_path.spice
-.include supplies.inc
 .param code=512 mode=0 cload=10p
+
+* supplies and references: DC values for the op and the noise analysis; in the start-up
+* transient vdd ramps from zero in 10 us and the references follow, in the power-up order
+vvdd vdd 0 dc {vdd} pwl(0 0 1u 0 11u {vdd})
+vvddd vddd 0 dc {vddd} pwl(0 0 1u 0 11u {vddd})
+vrefh_src refh_src 0 dc 2.5 pwl(0 0 12u 0 17u 2.5)
+rrefh refh_src vrefh 100
+vrefl_src refl_src 0 dc 0.5 pwl(0 0 12u 0 17u 0.5)
+rrefl refl_src vrefl 100
 
 * code and mode lines
 vcode code_in 0 {code}
@@ -17,14 +25,29 @@ vnoise cground 0 dc 0 ac 1
 
 .control
 set numdgt=10
+
+* start the circuit from zero, as it really starts: the op below must land on the bias state
+* that this transient reaches, or a dead master could pass (design review, DR3); its end point,
+* not a measure, so that nothing is computed on a measure that failed
+save v(xdut.xbias.nr)
+tran 50n 25u uic
+let t_up_us = 1e6*time[length(time) - 1]
+let ibias_up_ua = v(xdut.xbias.nr)[length(time) - 1]/33e3*1e6
+set t_up_us = $&t_up_us
+set ibias_up_ua = $&ibias_up_ua
+
+* give the op and the noise analysis every node again
+reset
 op
 
 * running checks
 let ibias_ua = v(xdut.xbias.nr)/33e3*1e6
+let ibias_up_ua = $ibias_up_ua
+let up_ok = ($t_up_us gt 24.99) & (ibias_up_ua gt 1.25) & (ibias_up_ua lt 5) & (abs(ibias_ua - ibias_up_ua) lt 0.05*ibias_up_ua)
 let foot_pct = 100*(v(xdut.xcomp.foot) - v(vrefl))/(v(vrefh) - v(vrefl))
 let out_mv = 1000*(v(out) - v(xdut.dac))
-let alive = (ibias_ua gt 1.25) & (ibias_ua lt 5) & (abs(foot_pct) lt 5) & (abs(out_mv) lt 5)
-echo "ibias_ua $&ibias_ua foot_pct $&foot_pct out_mv $&out_mv"
+let alive = up_ok & (ibias_ua gt 1.25) & (ibias_ua lt 5) & (abs(foot_pct) lt 5) & (abs(out_mv) lt 5)
+echo "ibias_up_ua $&ibias_up_ua ibias_ua $&ibias_ua foot_pct $&foot_pct out_mv $&out_mv"
 
 * density at 100 kHz, the 41st point of 20 a decade from 1 kHz
 noise v(vcap) vnoise dec 20 1k 1meg

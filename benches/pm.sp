@@ -1,7 +1,15 @@
 * velt buffer loop gain in place
 .include ../spice/velt_path.spice
-.include supplies.inc
 .param code=0 mode=1 cload=10p
+
+* supplies and references: DC values for the ac analyses; in the start-up transient vdd ramps
+* from zero in 10 us and the references follow, in the power-up order
+vvdd vdd 0 dc {vdd} pwl(0 0 1u 0 11u {vdd})
+vvddd vddd 0 dc {vddd} pwl(0 0 1u 0 11u {vddd})
+vrefh_src refh_src 0 dc 2.5 pwl(0 0 12u 0 17u 2.5)
+rrefh refh_src vrefh 100
+vrefl_src refl_src 0 dc 0.5 pwl(0 0 12u 0 17u 0.5)
+rrefl refl_src vrefl 100
 
 * code and mode lines
 vcode code_in 0 {code}
@@ -20,6 +28,17 @@ cload vcap 0 {cload}
 
 .control
 set numdgt=10
+
+* start the circuit from zero at code 0, as it really starts: each operating point below must
+* land on the bias state that this transient reaches, or a dead master could pass (design
+* review, DR3); its end point, not a measure, so that nothing is computed on a measure that failed
+save v(xdut.xbias.nr)
+tran 50n 25u uic
+let t_up_us = 1e6*time[length(time) - 1]
+let ibias_up_ua = v(xdut.xbias.nr)[length(time) - 1]/33e3*1e6
+set t_up_us = $&t_up_us
+set ibias_up_ua = $&ibias_up_ua
+
 * count the runs in the constants plot: ac number k leaves plots opk and ack
 setplot const
 let pm_run = 0
@@ -33,10 +52,12 @@ foreach c 0 512 1023
   let pm_run = pm_run + 1
   setplot op$&pm_run
   let ibias_ua = v(xdut.xbias.nr)/33e3*1e6
+  let ibias_up_ua = $ibias_up_ua
+  let up_ok = ($t_up_us gt 24.99) & (ibias_up_ua gt 1.25) & (ibias_up_ua lt 5) & (abs(ibias_ua - ibias_up_ua) lt 0.05*ibias_up_ua)
   let foot_pct = 100*(v(xdut.xcomp.foot) - v(vrefl))/(v(vrefh) - v(vrefl))
   let out_mv = 1000*(v(out) - v(xdut.dac))
-  let alive = (ibias_ua gt 1.25) & (ibias_ua lt 5) & (abs(foot_pct) lt 5) & (abs(out_mv) lt 5)
-  echo "code $c: ibias_ua $&ibias_ua foot_pct $&foot_pct out_mv $&out_mv"
+  let alive = up_ok & (ibias_ua gt 1.25) & (ibias_ua lt 5) & (abs(foot_pct) lt 5) & (abs(out_mv) lt 5)
+  echo "code $c: ibias_up_ua $&ibias_up_ua ibias_ua $&ibias_ua foot_pct $&foot_pct out_mv $&out_mv"
   set alive = $&alive
   setplot ac$&pm_run
   let gain_db = db(-v(out)/v(fb))

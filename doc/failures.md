@@ -171,3 +171,24 @@ the schematic netlists: nothing is drawn or extracted yet.
   with all four bits switching) is 0.007 LSB.
 - Fix: the deck sets `.option reltol=1e-7 vntol=1e-9` after the configuration's options; the
   same run then gave a smooth -8.8e-5 to +8.6e-5 LSB over the 15 steps.
+
+## F12: the start-up fault passed the noise and phase-margin rows
+
+- What failed: with the bias start-up leg (xs1, xs2, xs3) removed, the planted fault of design
+  review finding DR3, the noise and phase-margin benches still printed their figures at typ, on
+  the working state: ibias_ua 2.63411, vn_100k_nv 41.964 and 42.312 nV/rtHz (cload 10p, 50p),
+  pm_deg 67.995 to 76.165 (cload 10p, fast mode); `signoff sim signoff/velt.toml noise --corner
+  typ` and `signoff sim signoff/velt.toml pm --corner typ --at cload=10p --at mode=1` on a patched
+  copy of commit 8345a49, 2026-12-25.
+- Cause: the benches, not the circuit. Their running checks judged the bias state of an operating
+  point, and ngspice's gmin stepping reaches the beta multiplier's working state with or without
+  the start-up leg. A transient from zero supply without the leg ends at 0.00607 uA: the master
+  stays off.
+- Fix: both benches first run a 25 us transient from zero, vdd ramped in 10 us and the references
+  after it; its end state must show the master current (1.25 to 5 uA) and every operating point
+  must lie within 5 % of it, or no figure is printed. Without the leg both benches print
+  "running checks fail" and no figure at typ. With it, the transient ends at 2.63411 uA, the
+  operating point's value, and the figures at typ equal those of the benches before the change
+  on the same tree: vn_100k_nv 41.964 and 42.3117, pm_deg 90.1821 to 90.9593 (quiet mode) and
+  67.9945 to 76.165 (fast mode) at cload 10p, 89.7372 to 90.2 and 68.1247 to 69.2554 at cload
+  50p (commit 8345a49 with the changed benches, 2026-12-25).
