@@ -17,7 +17,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 OUT = sys.argv[1] if len(sys.argv) > 1 else "build/layout/core.gds"
 CACHE = os.path.join(os.path.dirname(OUT) or ".", "pcells")
 
-# kit layers (layer, datatype)
+# name the kit's layers (layer, datatype) and their pin purposes
 ACTIV, GATPOLY, CONT, NWELL, TGO = (1, 0), (5, 0), (6, 0), (31, 0), (44, 0)
 M1, V1, M2, V2, M3 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
 PIN = {M1: (8, 2), M2: (10, 2), M3: (30, 2)}
@@ -69,7 +69,7 @@ def box(layer, x, y, w, h):
     rect(layer, x - w / 2, y - h / 2, x + w / 2, y + h / 2)
 
 
-# Via pads: 0.38 um wide, under the 0.39 um at which the wide-metal spacing starts,
+# size the via pads: 0.38 um wide, under the 0.39 um at which the wide-metal spacing starts,
 # 0.42 um tall for Metal2's 0.144 um^2 minimum area
 PX, PY = 0.38, 0.42
 
@@ -219,7 +219,7 @@ for x in TIE_X:
 label(M1, "vss", 1.0, y_ptap + 0.5)
 label(M1, "vdd", 1.0, y_ntap + 0.5)
 
-# ---- compout: the mirror outputs side by side with their cascodes, right of dec4 ----
+# ---- compout, right of dec4: each mirror output beside its cascode, PMOS above NMOS ----
 XC = x_end + 6.0
 # NMOS sink: 20u/10u output (xmn1) and 10u/2u cascode (xmn2), diffusion from y 0
 place(pcell("nmosHV", w="20u", l="10u", ng="1"), XC, 0)
