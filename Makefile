@@ -41,3 +41,8 @@ pex: layout
 
 layout-png: layout
 	$(PYTHON) layout/plot.py build/layout/core.gds doc/core.png
+
+# each block's shortest bench at the specification's four crossings, outside CI (doc/crossings.md)
+.PHONY: crossings
+crossings:
+	$(PYTHON) scripts/crossings.py
