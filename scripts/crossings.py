@@ -198,7 +198,7 @@ def git(*args):
     return subprocess.run(["git", *args], capture_output=True, text=True).stdout.strip()
 
 
-def write_doc(pairs, results, started, finished):
+def write_doc(pairs, results, started, finished, jobs):
     medians = bench_medians()
     commit = git("rev-parse", "--short", "HEAD")
     dirty = git("status", "--porcelain", "--", "spice", "benches", "signoff", "scripts")
@@ -206,7 +206,7 @@ def write_doc(pairs, results, started, finished):
            "# Crossings", "",
            f"Each block's shortest bench once at each of the specification's four crossings, run by "
            f"`make crossings` (scripts/crossings.py) on commit {commit}, from {started} to "
-           f"{finished} UTC, at most {RUNS_AT_ONCE} runs at a time, each on the schematic. The "
+           f"{finished} UTC, at most {jobs} runs at a time, each on the schematic. The "
            "configuration build/crossings/crossings.toml includes the sign-off configuration and "
            "adds the four corners; each run is `signoff sim` at one crossing. Figures are judged "
            "by the locked rows whose figure the bench prints; a stretch row is printed and gates "
@@ -254,7 +254,12 @@ def write_doc(pairs, results, started, finished):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="each block's shortest bench at the four crossings")
     parser.add_argument("--only", help="run these benches alone, with commas between them")
+    parser.add_argument("-j", dest="jobs", type=int, default=RUNS_AT_ONCE,
+                        help=f"runs at a time, at most {RUNS_AT_ONCE}")
     args = parser.parse_args(argv)
+    if not 1 <= args.jobs <= RUNS_AT_ONCE:
+        print(f"crossings: error: -j takes 1 to {RUNS_AT_ONCE}", file=sys.stderr)
+        return 2
 
     # write and check the configuration
     os.makedirs(BUILD, exist_ok=True)
@@ -271,7 +276,7 @@ def main(argv=None):
     benches = [b for b in BENCHES if not args.only or b["bench"] in args.only.split(",")]
     pairs = [(b, c) for b in benches for c in CROSSINGS]
     started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M")
-    with concurrent.futures.ThreadPoolExecutor(max_workers=RUNS_AT_ONCE) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
         futures = [pool.submit(run_one, b, c) for b, c in pairs]
         runs = []
         for (b, c), fut in zip(pairs, futures):
@@ -286,7 +291,7 @@ def main(argv=None):
         r["run"] = run
         results.append(r)
         print(f"crossings: {b['bench']} at {c['name']}: {r['verdict']}: {'; '.join(r['judged'])}")
-    counts = write_doc(pairs, results, started, finished)
+    counts = write_doc(pairs, results, started, finished, args.jobs)
     print(f"crossings: {counts['met']} met, {counts['missed']} missed, {counts['stopped']} stopped; "
           f"wrote {DOC}")
     return 0 if counts["missed"] == 0 and counts["stopped"] == 0 else 1
