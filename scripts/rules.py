@@ -339,10 +339,11 @@ def wide_space(layers):
                 lasts = np.searchsorted(c2s, side.c + space - TINY, "left")
                 for k in np.flatnonzero(lasts > firsts):
                     c1 = side.c[k]
-                    for j in range(firsts[k], lasts[k]):
-                        lo, hi = max(side.lo[k], lo2s[j]), min(side.hi[k], hi2s[j])
-                        if hi - lo <= run + TINY:
-                            continue
+                    js = np.arange(firsts[k], lasts[k])
+                    los = np.maximum(side.lo[k], lo2s[js])
+                    his = np.minimum(side.hi[k], hi2s[js])
+                    long_enough = his - los > run + TINY
+                    for j, lo, hi in zip(js[long_enough], los[long_enough], his[long_enough]):
                         for a, b in open_stretches(lo, hi, c1, c2s[j], side.n, side.r, metal, frames):
                             if b - a <= run + TINY:
                                 continue
