@@ -98,6 +98,7 @@ def test_psd_activ_without_contact_or_in_nwell_is_no_tie(tmp_path, capsys):
     _, figures, _ = run(path, capsys)
     assert figures["lu_b_substrate_ties"] == 0
     assert figures["lu_b_violations"] == 1
+    assert figures["lu_b_max_distance_um"] == float("inf")
 
 
 def test_violation_in_a_placed_subcell_is_found(tmp_path, capsys):
@@ -179,6 +180,32 @@ def test_notch_of_one_polygon_is_measured(tmp_path, capsys):
     _, figures, out = run(write(tmp_path, shapes), capsys)
     assert figures["wide_space_violations"] == 1
     assert "space 0.200 um" in out and "run 5.000 um" in out
+
+
+def test_gap_inside_a_hole_is_measured(tmp_path, capsys):
+    # a 0.3 um slot 15 um long in a Metal2 plate with arms of 15 um: M2.f wants 0.6 um
+    plate = gdstk.boolean(box(METAL2, 10, 0, 40, 30), box(METAL2, 25, 5, 25.3, 20), "not",
+                          layer=METAL2[0], datatype=METAL2[1])
+    _, figures, out = run(write(tmp_path, plate), capsys)
+    assert figures["wide_space_violations"] == 1
+    assert "M2.f violation" in out and "space 0.300 um" in out and "run 15.000 um" in out
+
+
+def test_parallel_45_degree_lines_are_measured(tmp_path, capsys):
+    # two 1 um Metal3 paths at 45 degrees, 0.13 um apart across their length
+    paths = [gdstk.FlexPath([(40, 0), (50, 10)], 1.0, layer=METAL3[0], datatype=METAL3[1]),
+             gdstk.FlexPath([(40.8, -0.8), (50.8, 9.2)], 1.0, layer=METAL3[0], datatype=METAL3[1])]
+    _, figures, out = run(write(tmp_path, paths), capsys)
+    assert figures["wide_space_skew_edges"] == 8     # all four sides of each path
+    assert figures["wide_space_violations"] == 1
+    assert "M3.e violation" in out and "space 0.130 um" in out
+
+
+def test_topmetal2_under_ind_is_not_wide(tmp_path, capsys):
+    shapes = lines(TOPMETAL2, 6.0, 4.0, 60.0) + [box((27, 0), -1, -1, 17, 61)]
+    _, figures, _ = run(write(tmp_path, shapes), capsys)
+    assert figures["wide_space_wide_parts"] == 0
+    assert figures["wide_space_violations"] == 0
 
 
 # Failures to measure
