@@ -19,9 +19,12 @@ noise: deps
 	$(SIGNOFF) sim $(CONFIG) noisecurve --corner typ
 	$(PYTHON) scripts/plot.py noisecurve build/signoff/velt.sim.noisecurve/spec/noisecurve/typ doc/noise.png
 
-test: deps
+# run the extractors' tests, draw the core, then every configuration in signoff/
+test: deps layout
 	$(PYTHON) -m pytest -q tests
-	$(SIGNOFF) run $(CONFIG); status=$$?; \
+	status=0; \
+	$(SIGNOFF) run signoff/core.toml || status=1; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
 	echo "== signoff/pending: what is not met or not built"; cat signoff/pending; \
 	exit $$status
 
