@@ -114,6 +114,9 @@ def run_one(bench, crossing):
     """Run one bench at one crossing; return what it printed."""
     cmd, out = command(bench, crossing)
     proc = subprocess.run(cmd, capture_output=True, text=True)
+    # keep what signoff sim printed beside its run folder, which each run empties first
+    with open(f"{out}.log", "w") as f:
+        f.write(" ".join(shlex.quote(part) for part in cmd) + "\n" + proc.stdout + proc.stderr)
     logs = sorted(glob.glob(f"{out}/spec/{bench['bench']}/*/run.log"))
     log_lines = []
     for log in logs:
@@ -178,8 +181,9 @@ def judge(bench, result, locked, own):
                              f"({bound_text(row)})")
     others = [f"{k} {', '.join(f'{v:.5g}' for v in vs)}" for k, vs in values.items()
               if not any(fig == f"{name}.{k}" for fig in list(locked) + list(own))]
+    views = [line.strip() for line in result["stdout"].splitlines() if line.startswith("Not a sign-off")]
     return {"verdict": verdict, "judged": judged, "notes": notes, "others": others,
-            "checks": checks}
+            "checks": checks, "views": views}
 
 
 def bench_medians():
@@ -206,7 +210,10 @@ def write_doc(pairs, results, started, finished, jobs):
            "# Crossings", "",
            f"Each block's shortest bench once at each of the specification's four crossings, run by "
            f"`make crossings` (scripts/crossings.py) on commit {commit}, from {started} to "
-           f"{finished} UTC, at most {jobs} runs at a time, each on the schematic. The "
+           f"{finished} UTC, at most {jobs} runs at a time. Each block is simulated in the view "
+           "that the sign-off configuration names: a block with a layout key from its extraction "
+           "(its GDS as built in the tree at the run), the others from their schematics; each "
+           "run's line below says which. The "
            "configuration build/crossings/crossings.toml includes the sign-off configuration and "
            "adds the four corners; each run is `signoff sim` at one crossing. Figures are judged "
            "by the locked rows whose figure the bench prints; a stretch row is printed and gates "
@@ -237,6 +244,8 @@ def write_doc(pairs, results, started, finished, jobs):
         out.append(f"- {b['bench']} at {c['name']}: {r['verdict']}")
         if r["run"]["rc"] != 0:
             out.append(f"  - signoff sim exited {r['run']['rc']}")
+        for line in r["views"]:
+            out.append(f"  - signoff sim: {line}")
         for line in r["checks"]:
             out.append(f"  - check: {line}")
         for line in r["notes"]:
