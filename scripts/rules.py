@@ -53,6 +53,7 @@ ALLOW = 0.002         # um beyond 20 um that still counts as within: below half 
                       # so that no grid edge lies on the grown ties' edge
 STEP = 0.001          # distance resolution of the halving search
 TILE = 50.0           # um, side of the tiles in which N+ is measured against nearby ties
+CELL = 5.0            # um, side of the buckets in which touching polygons are found
 
 # Kit's KLayout DRC deck, layer definitions (metal1_drw 8/0, metal2_drw 10/0, metal3_drw
 # 30/0, metal4_drw 50/0, metal5_drw 67/0, topmetal2_drw 134/0) and default rule values
@@ -73,14 +74,72 @@ class RulesError(Exception):
     pass
 
 
+def clusters(polygons):
+    """Lists of the indices of polygons whose boxes overlap or touch, directly or through
+    others. Polygon operations run cluster by cluster: gdstk's time grows faster than the
+    count of polygons."""
+    frames = boxes(polygons)
+    parent = list(range(len(polygons)))
+
+    def root(i):
+        while parent[i] != i:
+            parent[i] = parent[parent[i]]
+            i = parent[i]
+        return i
+
+    # Bucket the boxes on a grid, and join the touching boxes of each bucket
+    cells = {}
+    low = np.floor(frames[:, :2] / CELL).astype(int)
+    high = np.floor(frames[:, 2:] / CELL).astype(int)
+    for i, ((x0, y0), (x1, y1)) in enumerate(zip(low, high)):
+        for gx in range(x0, x1 + 1):
+            for gy in range(y0, y1 + 1):
+                cells.setdefault((gx, gy), []).append(i)
+    for members in cells.values():
+        if len(members) < 2:
+            continue
+        f = frames[members]
+        touch = ((f[:, None, 0] <= f[None, :, 2] + TINY) & (f[None, :, 0] <= f[:, None, 2] + TINY)
+                 & (f[:, None, 1] <= f[None, :, 3] + TINY) & (f[None, :, 1] <= f[:, None, 3] + TINY))
+        for a, b in zip(*np.nonzero(np.triu(touch, 1))):
+            ra, rb = root(members[a]), root(members[b])
+            if ra != rb:
+                parent[ra] = rb
+    groups = {}
+    for i in range(len(polygons)):
+        groups.setdefault(root(i), []).append(i)
+    return list(groups.values())
+
+
+def operate(a, b, operation):
+    """gdstk.boolean of a and b, cluster by cluster."""
+    if not a:
+        return []
+    if not b:
+        if operation == "and":
+            return []
+        if operation == "not":
+            return list(a)
+    both = list(a) + list(b)
+    result = []
+    for group in clusters(both):
+        first = [both[i] for i in group if i < len(a)]
+        second = [both[i] for i in group if i >= len(a)]
+        if not first:
+            continue
+        if not second and operation == "not":
+            result += first
+        elif second or operation == "or":
+            result += gdstk.boolean(first, second, operation, precision=PRECISION)
+    return result
+
+
 def merged(polygons):
-    return gdstk.boolean(polygons, [], "or", precision=PRECISION) if polygons else []
+    return operate(polygons, [], "or")
 
 
 def minus(a, b):
-    if not a:
-        return []
-    return gdstk.boolean(a, b, "not", precision=PRECISION) if b else list(a)
+    return operate(a, b, "not")
 
 
 def grow(polygons, distance):
@@ -176,7 +235,7 @@ def lu_b(layers):
     activ = merged(layers.get(ACTIV, []))
     psd = layers.get(PSD, [])
     nplus = real(minus(minus(activ, psd + layers.get(NSD_BLOCK, [])), outside))
-    pplus = minus(gdstk.boolean(activ, psd, "and", precision=PRECISION) if psd else [], outside)
+    pplus = minus(operate(activ, psd, "and"), outside)
     ties = substrate_ties(pplus, layers.get(CONT, []))
     if not nplus:
         return [], 0.0, 0, len(ties)
@@ -311,6 +370,20 @@ def width_behind(side, k, opposite):
     return math.nan
 
 
+def wide_part(polygons, wider):
+    """What survives of each polygon shrunk by half of wider and grown back (square corners)."""
+    wide = []
+    for polygon in polygons:
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        if min(x1 - x0, y1 - y0) <= wider:
+            continue                          # holds no part wider than wider
+        shrunk = gdstk.offset(polygon, -wider / 2, join="miter", precision=PRECISION)
+        if shrunk:
+            grown = gdstk.offset(shrunk, wider / 2, join="miter", precision=PRECISION)
+            wide += real(gdstk.boolean(grown, polygon, "and", precision=PRECISION))
+    return wide
+
+
 def wide_space(layers):
     """Violations (rule, layer, place, space, width, run), wide parts, skew edges."""
     violations, wide_count, skew = [], 0, 0
@@ -323,9 +396,7 @@ def wide_space(layers):
         skew += sum(len(s.c) for k, s in metal_sides.items() if k[0] and k[1])
         base = minus(metal, layers.get(IND, [])) if name == "TopMetal2" else metal
         for rule, wider, run, space in rules:
-            shrunk = gdstk.offset(base, -wider / 2, join="miter", precision=PRECISION)
-            grown = gdstk.offset(shrunk, wider / 2, join="miter", precision=PRECISION) if shrunk else []
-            wide = real(gdstk.boolean(grown, metal, "and", precision=PRECISION)) if grown else []
+            wide = wide_part(base, wider)
             wide_count += len(wide)
             wide_sides = sides(wide)
             seen = set()
@@ -372,7 +443,7 @@ def main(argv=None):
     # Measure LU.b
     print(f"rules: {args.gds}, top cell {top}, flattened")
     lu, worst, nplus, ties = lu_b(layers)
-    for (x, y), distance in lu:
+    for (x, y), distance in sorted(lu):
         print(f"LU.b violation: N+ at ({x:.3f}, {y:.3f}) um is {distance:.3f} um from a substrate tie")
     print(f"lu_b_nplus_areas = {nplus}")
     print(f"lu_b_substrate_ties = {ties}")
@@ -381,7 +452,7 @@ def main(argv=None):
 
     # Measure the wide-metal spacing
     wide, wide_count, skew = wide_space(layers)
-    for rule, name, (x, y), space, width, run in wide:
+    for rule, name, (x, y), space, width, run in sorted(wide, key=lambda v: (v[1], v[0], v[2])):
         print(f"{rule} violation: {name} at ({x:.3f}, {y:.3f}) um, space {space:.3f} um, "
               f"width {width:.3f} um, run {run:.3f} um")
     print(f"wide_space_wide_parts = {wide_count}")
