@@ -45,7 +45,11 @@ First review of the plan
      - A start-up leg that conducts while the master current is missing. Every .op, .dc, .ac
        and .noise bench prints its running checks, and its figure only when they hold.
      - Running checks in transfer, tapshift, residue, carrydnl, noise, pm, offset and comploop.
-       The planted fault without the start-up leg is not written yet (signoff/pending, faults).
+       Faults no_startup_noise and no_startup_pm in signoff/velt.toml: the patch
+       tests/faults/no_startup.patch removes the start-up leg, and the noise_100k and
+       phase_margin rows must fail. The noise and pm benches take the bias state from a 25 us
+       start-up transient before their analyses, since an operating point reaches the working
+       state without the leg too (doc/failures.md, F12).
    * - DR4
      - Slew and single-pair bandwidth at the slow corners make the 0 to 1023 step miss 2 us.
      - serious
