@@ -9,15 +9,21 @@ What it measures:
   kit's ptap) that holds the centre of a Cont; the kit's deck asks no contact. Distance is
   Euclidean, from any point of the N+ area to the nearest point of a tie: the N+ area less
   the ties grown by 20 um (round corners) must be empty. Each piece left over is a violation;
-  its distance is the largest, found by growing the ties in halving steps to 1 nm.
+  its distance is the largest, found by growing the ties in halving steps to 1 nm. With no
+  tie at all, each N+ polygon is a violation at distance inf. The kit's deck flags only an
+  N+ polygon of which no part comes within 20 um of a tie: a long N+ area whose far end is
+  out of reach passes there and fails here.
 - Wide-metal spacing: Metal1 M1.e (a line wider than 0.3 um: 0.22 um), Metal2..Metal5 Mn.e
   (wider than 0.39 um: 0.24 um), each over a parallel run above 1 um; M1.f and Mn.f (wider
   than 10 um, run above 10 um: 0.6 um); TopMetal2 TM2.bR (wider than 5 um outside IND, run
   above 50 um: 5 um; a recommended rule in the kit). As in the kit's deck, the wide part of a
-  layer is what survives shrinking by half the width and growing back (square corners); a
+  line is what survives shrinking by half the width and growing back (square corners); a
   violation is an edge of a wide part that faces an edge of the same layer across empty space
-  closer than the space, and the run is the length over which the two edges overlap,
-  less any stretch where metal lies in the gap between them.
+  closer than the space, and the run is the length over which the two edges overlap, less
+  any stretch where metal lies in the gap between them. The width printed is the distance to
+  the wide part's opposite edge. The kit's deck, with its default shielding, drops a pair of
+  lines that are both wide (each line's own wide part shields its edge); this measure keeps
+  it, and agrees with the kit's construct run with 'transparent'.
 
 What it leaves out: pairs of edges that are not parallel (a 45-degree edge is measured only
 against a parallel one); the 1 nm ring at a DigiSub edge that the kit's pwell leaves out;
@@ -26,6 +32,8 @@ edge lies on the grown ties' edge).
 
 Layer numbers are those of the kit's KLayout DRC deck, its layer definitions; rule values are
 those of the same deck's default rule values (LU_b, M1_e, M1_e_w, M1_e_cr, Mn_e, ..., TM2_bR).
+Exit 0 when measured (violations or not); 2 when a file, its top cell or a named cell is
+missing or the file can't be read.
 """
 
 import argparse
@@ -48,7 +56,6 @@ IND = (27, 0)
 
 # Kit's KLayout DRC deck, default rule values: LU_b
 LU_B = 20.0
-GRID = 0.005          # kit's 5 nm grid
 ALLOW = 0.002         # um beyond 20 um that still counts as within: below half the grid,
                       # so that no grid edge lies on the grown ties' edge
 STEP = 0.001          # distance resolution of the halving search
