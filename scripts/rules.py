@@ -23,8 +23,8 @@ What it measures:
   any stretch where metal lies in the gap between them. The width printed is the distance to
   the wide part's opposite edge. The kit's deck, with KLayout's default shielding, drops
   pairs of lines that are both wide; this measure keeps them. On 160 drawn line pairs and 200
-  random clusters of Metal1 (5 nm grid) it flagged the same places as the kit's construct
-  run with 'transparent', checked by reading each marker.
+  random clusters of Metal1 (5 nm grid) it flagged the same pairs and clusters, rule by
+  rule, as the kit's construct run with 'transparent'.
 
 What it leaves out: pairs of edges that are not parallel (a 45-degree edge is measured only
 against a parallel one); the 1 nm ring at a DigiSub edge that the kit's pwell leaves out;
