@@ -22,6 +22,7 @@ noise: deps
 # run the extractors' tests, draw the core, then every configuration in signoff/
 test: deps layout
 	$(PYTHON) -m pytest -q tests
+	$(MAKE) rules
 	status=0; \
 	$(SIGNOFF) run signoff/core.toml || status=1; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \
@@ -29,7 +30,7 @@ test: deps layout
 	exit $$status
 
 # the drawn core: layout, its checks and its extraction (signoff/core.toml)
-.PHONY: layout drc lvs pex layout-png
+.PHONY: layout drc lvs pex rules layout-png
 layout:
 	$(PYTHON) layout/core.py build/layout/core.gds
 
@@ -41,6 +42,10 @@ lvs: layout
 
 pex: layout
 	$(SIGNOFF) extract signoff/core.toml core
+
+# the project's own measure of two kit rules (LU.b, wide-metal spacing); fails on any violation
+rules: layout
+	$(PYTHON) scripts/rules.py build/layout/core.gds --top core --gate
 
 layout-png: layout
 	$(PYTHON) layout/plot.py build/layout/core.gds doc/core.png

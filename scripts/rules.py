@@ -24,7 +24,8 @@ What it measures:
   the wide part's opposite edge. The kit's deck, with KLayout's default shielding, drops
   pairs of lines that are both wide; this measure keeps them. On 160 drawn line pairs and 200
   random clusters of Metal1 (5 nm grid) it flagged the same pairs and clusters, rule by
-  rule, as the kit's construct run with 'transparent'.
+  rule, as the kit's construct run with 'transparent' (a comparison run outside the repository,
+  2026-12-25).
 
 What it leaves out: pairs of edges that are not parallel (a 45-degree edge is measured only
 against a parallel one); the 1 nm ring at a DigiSub edge that the kit's pwell leaves out;
@@ -33,8 +34,8 @@ edge lies on the grown ties' edge).
 
 Layer numbers are those of the kit's KLayout DRC deck, its layer definitions; rule values are
 those of the same deck's default rule values (LU_b, M1_e, M1_e_w, M1_e_cr, Mn_e, ..., TM2_bR).
-Exit 0 when measured (violations or not); 2 when a file, its top cell or a named cell is
-missing or the file can't be read.
+Exit 0 when measured (violations or not; with --gate, only when none was found, else 1); 2 when
+a file, its top cell or a named cell is missing or the file can't be read.
 """
 
 import argparse
@@ -441,6 +442,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="LU.b and wide-metal spacing of IHP SG13G2")
     parser.add_argument("gds", help="GDS file")
     parser.add_argument("--top", help="top cell (default: the only top cell)")
+    parser.add_argument("--gate", action="store_true", help="exit 1 when any violation is found")
     args = parser.parse_args(argv)
     try:
         top, layers = read_top(args.gds, args.top)
@@ -466,6 +468,11 @@ def main(argv=None):
     print(f"wide_space_wide_parts = {wide_count}")
     print(f"wide_space_skew_edges = {skew}")
     print(f"wide_space_violations = {len(wide)}")
+
+    # Fail the gate on any violation
+    if args.gate and (lu or wide):
+        print(f"rules: {len(lu)} LU.b and {len(wide)} wide-metal spacing violations", file=sys.stderr)
+        return 1
     return 0
 
 

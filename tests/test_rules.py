@@ -249,3 +249,19 @@ def test_command_exit_codes(tmp_path):
                          capture_output=True, text=True)
     assert ran.returncode == 2
     assert "no such file" in ran.stderr
+
+
+# the gate of make rules
+
+def test_gate_fails_on_a_violation(tmp_path, capsys):
+    path = write(tmp_path, tie(0, 0) + [box(ACTIV, 32, 0.5, 33, 1.5)])
+    code, figures, _ = run(path, capsys, "--gate")
+    assert code == 1
+    assert figures["lu_b_violations"] == 1
+
+
+def test_gate_passes_a_clean_layout(tmp_path, capsys):
+    path = write(tmp_path, tie(0, 0) + [box(ACTIV, 10, 0.5, 11, 1.5)])
+    code, figures, _ = run(path, capsys, "--gate")
+    assert code == 0
+    assert figures["lu_b_violations"] == 0
