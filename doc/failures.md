@@ -192,3 +192,10 @@ the schematic netlists: nothing is drawn or extracted yet.
   on the same tree: vn_100k_nv 41.964 and 42.3117, pm_deg 90.1821 to 90.9593 (quiet mode) and
   67.9945 to 76.165 (fast mode) at cload 10p, 89.7372 to 90.2 and 68.1247 to 69.2554 at cload
   50p (commit 8345a49 with the changed benches, 2026-12-25).
+- Seen after the fix: under the fault, at slow_hot (85 C) the master still starts within the
+  25 us transient by leakage alone (2.91642 uA), so both benches print figures there; at typ,
+  slow_cold and fast_cold the transient ends at 0.0061, 0.0000174 and 0.00053 uA and no figure is
+  printed. noise_100k gave no value in 6 of 8 runs and phase_margin in 12 of 16 under the fault,
+  and both rows failed (`signoff run signoff/velt.toml --only faults -j 3` on a copy of commit
+  8056206, 2026-12-25, read from each fault's own run; the faults check itself ended in ERROR,
+  as its clean baseline of every row, one run at a time, was stopped before it finished).
