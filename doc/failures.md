@@ -199,3 +199,20 @@ the schematic netlists: nothing is drawn or extracted yet.
   and both rows failed (`signoff run signoff/velt.toml --only faults -j 3` on a copy of commit
   8056206, 2026-12-25, read from each fault's own run; the faults check itself ended in ERROR,
   as its clean baseline of every row, one run at a time, was stopped before it finished).
+
+## F13: at crossing x1 (MOS ss, -40 C, 3.0 V, passives typical) the noise bench's operating point fails
+
+- What failed: `make crossings` on commit f7a5b5d (2026-12-25): noise at x1_ss_cold_3v0 printed
+  no figure. Dynamic gmin, true gmin and source stepping all fail there, and the transient
+  operating point that ngspice falls back on stops with the buffer 1.05 V above its input
+  (out_mv 1050.05, master current 2.30952 uA). The deck of the bench before F12 (supplies held
+  at DC, no start-up transient) gives the same point, so F12's change is not the cause.
+- Cause: the solver, not the circuit. A plain transient of the same deck at x1 from zero with
+  the supplies at DC settles to out - dac = -0.115 mV at 80 us in quiet mode (hand run of the x1
+  run folder's deck with `tran 50n 80u uic`, 2026-12-25).
+- Attempts on that deck, each a hand run at x1 on 2026-12-25, none of which reached a converged
+  operating point: (1) `.option itl1=2000`; (2) `.option gminsteps=100 srcsteps=100 itl1=500`;
+  (3) `.option gmin=1e-10 itl1=500`; (4) the operating point taken straight after the start-up
+  transient, without reset, so that it starts from the transient's end (it fell to zero bias).
+- Fix: none yet; the crossing stays on signoff/pending (crossings). The locked slow_cold corner
+  (the same MOS, temperature and supply with passives wcs) converges and meets the row.
