@@ -211,7 +211,8 @@ the schematic netlists: nothing is drawn or extracted yet.
   the supplies at DC settles to out - dac = -0.115 mV at 80 us in quiet mode (hand run of the x1
   run folder's deck with `tran 50n 80u uic`, 2026-12-25).
 - Attempts on that deck, each a hand run at x1 on 2026-12-25, none of which reached a converged
-  operating point: (1) `.option itl1=2000`; (2) `.option gminsteps=100 srcsteps=100 itl1=500`;
+  operating point: (1) `.option itl1=2000`; (2) `.option gminsteps=100 srcsteps=100 itl1=500` (its gmin and source stepping failed, and its
+  transient operating point was still running after 9 minutes, when it was stopped);
   (3) `.option gmin=1e-10 itl1=500`; (4) the operating point taken straight after the start-up
   transient, without reset, so that it starts from the transient's end (it fell to zero bias).
 - Fix: none yet; the crossing stays on signoff/pending (crossings). The locked slow_cold corner
