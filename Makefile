@@ -11,11 +11,11 @@ deps:
 tables:
 	$(PYTHON) scripts/tables.py
 
-tran: deps
+tran: deps layout
 	$(SIGNOFF) sim $(CONFIG) staircase --corner typ
 	$(PYTHON) scripts/plot.py staircase build/signoff/velt.sim.staircase/spec/staircase/typ doc/staircase.png
 
-noise: deps
+noise: deps layout
 	$(SIGNOFF) sim $(CONFIG) noisecurve --corner typ
 	$(PYTHON) scripts/plot.py noisecurve build/signoff/velt.sim.noisecurve/spec/noisecurve/typ doc/noise.png
 
