@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
 """Results table for the README: signoff's spec/table.md with a margin column.
 
-python3 scripts/results_table.py TABLE.md [TABLE.md ...]
+python3 scripts/results_table.py [--view TEXT] TABLE.md [TABLE.md ...]
 
 The margin of a row is the distance from its least figure to its lower limit or from its
 greatest figure to its upper limit, whichever is smaller; negative where the row is missed,
-empty where the row has no figure."""
+empty where the row has no figure. --view adds a column that names the view of every figure
+(signoff's status calls a run with any block on its schematic 'on the schematic')."""
 import re
 import sys
 
@@ -54,6 +55,9 @@ def convert(path):
 
 
 def main(argv):
+    view = None
+    if argv[:1] == ["--view"] and len(argv) > 1:
+        view, argv = argv[1], argv[2:]
     if not argv:
         print(__doc__.strip(), file=sys.stderr)
         return 2
@@ -62,8 +66,12 @@ def main(argv):
     except (OSError, ValueError) as error:
         print(f"results_table: error: {error}", file=sys.stderr)
         return 2
-    print("| Row | Limit | Worst | Unit | Where | Least | Greatest | Margin at the worst corner | Status |")
-    print("|---|---|---|---|---|---|---|---|---|")
+    head = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Margin at the worst corner", "Status"]
+    if view is not None:
+        head.append("View")
+        rows = [cells + [view] for cells in rows]
+    print("| " + " | ".join(head) + " |")
+    print("|" + "---|" * len(head))
     for cells in rows:
         print("| " + " | ".join(cells) + " |")
     return 0

@@ -40,3 +40,11 @@ def test_empty_file_fails(tmp_path):
     path = tmp_path / "table.md"
     path.write_text("")
     assert results_table.main([str(path)]) == 2
+
+
+def test_view_column(tmp_path, capsys):
+    path = table(tmp_path, "| pm | at least 50 | 60 | deg | typ | 60 | 70 | met |\n")
+    assert results_table.main(["--view", "extracted core", str(path)]) == 0
+    out = capsys.readouterr().out.splitlines()
+    assert out[0].endswith("| Status | View |")
+    assert out[2].endswith("| met | extracted core |")
