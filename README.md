@@ -45,10 +45,10 @@ noise_100k and phase_margin rows must fail) and the layout fault of the core's (
 drawn two units long, shorting taps c7 and c9, which LVS catches) were caught in this run; the
 faults took 454 s of the wall time.
 
-Which view each figure comes from: every bench of velt's table holds velt_path, whose core is
-simulated from the extraction of `build/layout/core.gds` (capacitance only) and whose other
-blocks (gstring, dec6, comp, bias, buffer, the level shifters) from their schematics with
-estimated wire loads. signoff's status column calls such a run "on the schematic", since some
+Which view each figure comes from: every bench of velt's table holds the core (through velt_path, or
+beside comp in comploop), simulated from the extraction of `build/layout/core.gds` (capacitance
+only), and its other blocks (gstring, dec6, comp, bias, buffer, and the level shifters where the
+bench has them) from their schematics with estimated wire loads. signoff's status column calls such a run "on the schematic", since some
 blocks are schematic; the View column says which part is extracted. carry_dnl and step_settle,
 the two rows that the specification names on the extracted core, are of that view.
 
@@ -154,9 +154,9 @@ CI, into `doc/crossings.md`.
 
 `make noise` plots the output noise density at code 512 in both modes (`doc/noise.png`), and
 `make tables` rebuilds the sizing tables in `tables/` from ngspice sweeps.
-The two committed plots were made by `make tran` and `make noise` at the typical corner on
-2026-12-24, from the circuit and benches of commit ae4db08 (later commits change neither the
-circuit nor these two decks).
+The two committed plots were made by `make tran` (197 s) and `make noise` (50 s) at the typical
+corner in a fresh clone of commit 7d15468 with an empty HOME, 2026-12-25, with the core from its
+extraction; both README commands ran there with exit status 0.
 
 ## Tools
 
