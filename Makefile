@@ -19,10 +19,10 @@ noise: deps layout
 	$(SIGNOFF) sim $(CONFIG) noisecurve --corner typ
 	$(PYTHON) scripts/plot.py noisecurve build/signoff/velt.sim.noisecurve/spec/noisecurve/typ doc/noise.png
 
-# run the extractors' tests, draw the core, then every configuration in signoff/
-test: deps layout
+# draw the core and measure its two kit rules, run the extractors' tests, then every
+# configuration in signoff/
+test: deps rules
 	$(PYTHON) -m pytest -q tests
-	$(MAKE) rules
 	status=0; \
 	$(SIGNOFF) run signoff/core.toml || status=1; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \

@@ -2,14 +2,8 @@
 .include ../spice/velt_path.spice
 .param code=512 mode=0 cload=10p
 
-* supplies and references: DC values for the op and the noise analysis; in the start-up
-* transient vdd ramps from zero in 10 us and the references follow, in the power-up order
-vvdd vdd 0 dc {vdd} pwl(0 0 1u 0 11u {vdd})
-vvddd vddd 0 dc {vddd} pwl(0 0 1u 0 11u {vddd})
-vrefh_src refh_src 0 dc 2.5 pwl(0 0 12u 0 17u 2.5)
-rrefh refh_src vrefh 100
-vrefl_src refl_src 0 dc 0.5 pwl(0 0 12u 0 17u 0.5)
-rrefl refl_src vrefl 100
+* supplies and references, ramped in the start-up transient
+.include rampsupplies.inc
 
 * code and mode lines
 vcode code_in 0 {code}

@@ -96,7 +96,7 @@ velt (`signoff/velt.toml`):
 | largest gate-source voltage of any MOS at codes 0 and 1023 in both modes; the rating of the thick-oxide devices | at most 3.3 | 3.6 | V | fast_cold | 3.6 | 3.6 | -0.3 | missed on the schematic (stretch) | extracted core; other blocks schematic |
 | largest gate-drain voltage of any MOS at codes 0 and 1023 in both modes | at most 3.3 | 3.6 | V | fast_cold | 3.6 | 3.6 | -0.3 | missed on the schematic (stretch) | extracted core; other blocks schematic |
 
-The core alone (`signoff/core.toml`): DRC of the kit's KLayout deck 0 errors, LVS matched,
+The core alone (`signoff/core.toml`), in the same run: DRC of the kit's KLayout deck 0 errors, LVS matched,
 area 10830 um^2, 582.4 fF of extracted wiring capacitance; `make rules` found 0 LU.b and 0
 wide-metal spacing violations, with the farthest N+ point 16.680 um from a substrate tie.
 

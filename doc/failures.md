@@ -179,7 +179,7 @@ the schematic netlists: nothing is drawn or extracted yet.
   the working state: ibias_ua 2.63411, vn_100k_nv 41.964 and 42.312 nV/rtHz (cload 10p, 50p),
   pm_deg 67.995 to 76.165 (cload 10p, fast mode); `signoff sim signoff/velt.toml noise --corner
   typ` and `signoff sim signoff/velt.toml pm --corner typ --at cload=10p --at mode=1` on a patched
-  copy of commit 8345a49, 2026-12-25.
+  copy of commit 8345a49, 2026-12-25 (every block on its schematic: the core was not drawn yet).
 - Cause: the benches, not the circuit. Their running checks judged the bias state of an operating
   point, and ngspice's gmin stepping reaches the beta multiplier's working state with or without
   the start-up leg. A transient from zero supply without the leg ends at 0.00607 uA: the master
@@ -202,18 +202,23 @@ the schematic netlists: nothing is drawn or extracted yet.
 
 ## F13: at crossing x1 (MOS ss, -40 C, 3.0 V, passives typical) the noise bench's operating point fails
 
-- What failed: `make crossings` on commit f7a5b5d (2026-12-25): noise at x1_ss_cold_3v0 printed
-  no figure. Dynamic gmin, true gmin and source stepping all fail there, and the transient
-  operating point that ngspice falls back on stops with the buffer 1.05 V above its input
-  (out_mv 1050.05, master current 2.30952 uA). The deck of the bench before F12 (supplies held
-  at DC, no start-up transient) gives the same point, so F12's change is not the cause.
-- Cause: the solver, not the circuit. A plain transient of the same deck at x1 from zero with
-  the supplies at DC settles to out - dac = -0.115 mV at 80 us in quiet mode (hand run of the x1
-  run folder's deck with `tran 50n 80u uic`, 2026-12-25).
-- Attempts on that deck, each a hand run at x1 on 2026-12-25, none of which reached a converged
-  operating point: (1) `.option itl1=2000`; (2) `.option gminsteps=100 srcsteps=100 itl1=500` (its gmin and source stepping failed, and its
-  transient operating point was still running after 9 minutes, when it was stopped);
-  (3) `.option gmin=1e-10 itl1=500`; (4) the operating point taken straight after the start-up
-  transient, without reset, so that it starts from the transient's end (it fell to zero bias).
+- What failed: `make crossings` on commit f7a5b5d (2026-12-25; core extracted, other blocks on
+  their schematics): noise at x1_ss_cold_3v0 printed no figure. Dynamic gmin, true gmin and
+  source stepping all fail there, and the transient operating point that ngspice falls back on
+  starts the ramped sources from zero and ends at zero bias (ibias_ua -0.000247, out_mv 258).
+  The deck of the bench before F12 (supplies held at DC, no start-up transient) fails the same
+  stepping, and its transient operating point stops with the bias running but the buffer 1.05 V
+  above its input (out_mv 1050.05, master current 2.30952 uA): F12's change moves which wrong
+  point is reached, not whether the operating point converges.
+- Cause: the solver, not the circuit. A transient of the bench's deck at x1 from zero, with the
+  supplies and references ramped as in its start-up transient but run on to 80 us, settles to
+  out - dac = -0.115 mV in quiet mode (hand run of the x1 run folder's deck with `tran 50n 80u
+  uic` in place of its analyses, 2026-12-25).
+- Attempts, each a hand run at x1 on 2026-12-25, none of which reached a converged operating
+  point: (1) to (3) on the deck before F12: (1) `.option itl1=2000`; (2) `.option gminsteps=100
+  srcsteps=100 itl1=500` (its gmin and source stepping failed, and its transient operating point
+  was still running after 9 minutes, when it was stopped); (3) `.option gmin=1e-10 itl1=500`;
+  (4) on the bench's deck, the operating point taken straight after the start-up transient,
+  without reset, so that it starts from the transient's end (it fell to zero bias).
 - Fix: none yet; the crossing stays on signoff/pending (crossings). The locked slow_cold corner
   (the same MOS, temperature and supply with passives wcs) converges and meets the row.
