@@ -27,10 +27,10 @@ the global compensation current source).
 
 ## Results
 
-Run line: `bash .ci/run` in a fresh clone of commit 7d18d2a with an empty HOME, on 8 cores with
+Run line: `bash .ci/run` in a fresh clone of commit 4213b19 with an empty HOME, on 8 cores with
 eight runs at once, 2026-12-25; corners typ, slow_cold, slow_hot and fast_cold; 30 mismatch
 samples a corner for carry_dnl and offset_sigma; the core (cstring, dec4, compout) from its
-drawn layout's extraction, every other block from its schematic; wall time 46 minutes 3 seconds
+drawn layout's extraction, every other block from its schematic; wall time 39 minutes 55 seconds
 (aim 30, ceiling 60); `signoff run signoff/core.toml` SIGNOFF PASS, `signoff run
 signoff/velt.toml` SIGNOFF OPEN; exit status 0.
 
@@ -43,7 +43,10 @@ stopped (`doc/crossings.md`, failure F13) and a find in the kit's DRC deck stand
 planted faults of velt's configuration (the bias start-up leg removed, under which the
 noise_100k and phase_margin rows must fail) and the layout fault of the core's (a channel strap
 drawn two units long, shorting taps c7 and c9, which LVS catches) were caught in this run; the
-faults took 454 s of the wall time.
+faults took 387 s of the wall time. The clean-clone run of 7d18d2a on the same machine took 46
+minutes 3 seconds and gave the same figures in every row; the two commits differ in the noise
+and pm benches taking their supplies from one include, `make test` drawing the core once, and
+docs.
 
 Which view each figure comes from: every bench of velt's table holds the core (through velt_path, or
 beside comp in comploop), simulated from the extraction of `build/layout/core.gds` (capacitance
