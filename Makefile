@@ -54,3 +54,10 @@ layout-png: layout
 .PHONY: crossings
 crossings:
 	$(PYTHON) scripts/crossings.py
+
+# the datasheet from the last whole sign-off run: RUN= its folder, RUN_NAME= the words that name
+# it (needed while report.json records no commit), DATASHEET_FLAGS= more options of the script
+.PHONY: datasheet
+RUN ?= build/signoff/velt
+datasheet:
+	$(PYTHON) scripts/datasheet.py --run-dir $(RUN) $(if $(RUN_NAME),--run "$(RUN_NAME)") $(DATASHEET_FLAGS)
