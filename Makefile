@@ -21,7 +21,7 @@ noise: deps layout
 
 # draw the core and measure its two kit rules, run the extractors' tests, then every
 # configuration in signoff/
-test: deps rules
+test: deps rules ctrl-netlist
 	$(PYTHON) -m pytest -q tests
 	status=0; \
 	$(SIGNOFF) run signoff/core.toml || status=1; \
@@ -61,3 +61,16 @@ crossings:
 RUN ?= build/signoff/velt
 datasheet:
 	$(PYTHON) scripts/datasheet.py --run-dir $(RUN) $(if $(RUN_NAME),--run "$(RUN_NAME)") $(DATASHEET_FLAGS)
+
+# the logic: velt_ctrl's Icarus bench, its OpenROAD flow (command benches ctrl and flow), and
+# its synthesised netlist for the whole-IP benches (the flow's synthesis alone, then SPICE)
+.PHONY: ctrl flow ctrl-netlist
+ctrl:
+	$(SIGNOFF) sim $(CONFIG) ctrl
+
+flow:
+	$(SIGNOFF) sim $(CONFIG) flow
+
+ctrl-netlist:
+	$(PYTHON) flow/flow.py --dir build/ctrl/synth --synth-only build/ctrl/velt_ctrl.v
+	$(PYTHON) scripts/ctrl_netlist.py build/ctrl/velt_ctrl.v build/ctrl/velt_ctrl.spice

@@ -7,6 +7,9 @@ with OpenSTA at the kit's slow and at its fast Liberty corner, one corner a sess
 derate, and counts the routing DRC violations and unrouted nets after detailed routing. Prints
 slack_slow_ns, slack_fast_ns (worst of setup and hold, ns) and violations. Exits non-zero, and
 prints no figure, when a step fails or a report or number is missing.
+
+With --synth-only OUT it runs the flow's synthesis alone and copies its netlist to OUT (make
+ctrl-netlist: the netlist of the whole-IP benches).
 """
 import argparse
 import math
@@ -67,6 +70,7 @@ def drc_count(report, route_log):
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder")
+    parser.add_argument("--synth-only", metavar="OUT", help="run the synthesis alone, copy its netlist to OUT")
     args = parser.parse_args()
     if not args.dir:
         sys.exit("flow: no run folder (set SIGNOFF_DIR or give --dir)")
@@ -85,10 +89,16 @@ def main():
             shutil.copy(FLOW / name, work / "design" / name)
         shutil.copy(ROOT / "rtl" / "velt_ctrl.sv", work / "design" / "velt_ctrl.sv")
 
-        # Run the stock flow to the final design, two threads.
-        run(["make", "-f", f"{flow_home}/Makefile", f"DESIGN_CONFIG={work}/design/config.mk",
-             f"WORK_HOME={work}", "NUM_CORES=2", "finish"], rundir / "orfs.log", work)
+        # Run the stock flow to the final design (or its synthesis alone), two threads.
         results = work / "results" / "ihp-sg13g2" / "velt_ctrl" / "base"
+        run(["make", "-f", f"{flow_home}/Makefile", f"DESIGN_CONFIG={work}/design/config.mk",
+             f"WORK_HOME={work}", "NUM_CORES=2", "synth" if args.synth_only else "finish"],
+            rundir / "orfs.log", work)
+        if args.synth_only:
+            if not (results / "1_2_yosys.v").is_file():
+                raise FlowError("the synthesis wrote no 1_2_yosys.v")
+            shutil.copy(results / "1_2_yosys.v", args.synth_only)
+            return
         reports = work / "reports" / "ihp-sg13g2" / "velt_ctrl" / "base"
         logs = work / "logs" / "ihp-sg13g2" / "velt_ctrl" / "base"
         for name in ["6_final.v", "6_final.sdc", "6_final.spef", "5_route.odb"]:
