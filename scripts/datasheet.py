@@ -42,7 +42,7 @@ ROUTED = "routed layout of velt_ctrl (OpenROAD)"
 ROWS = {
     "tap_shift": ("Global tap shift", PATH),
     "comp_residue": ("Compensation residue", RESIDUE),
-    "carry_dnl": ("DNL at the 63 carry codes, 30 samples a corner", PATH),
+    "carry_dnl": ("DNL at the 63 carry codes, with mismatch", PATH),
     "inl": ("INL, 99th percentile of 200 model seeds", MODEL),
     "model_dnl_match": ("Carry DNL, model against transistors", MODELMATCH),
     "noise_100k": ("Output noise density at 100 kHz, quiet mode", PATH),
@@ -58,7 +58,7 @@ ROWS = {
     "flow_slack_fast": ("Input latch slack, fast corner", ROUTED),
     "flow_violations": ("Input latch routing violations", ROUTED),
     "noise_integrated": ("Integrated output noise, 1 kHz to 1 MHz, quiet mode", PATH),
-    "offset_sigma": ("Untrimmed buffer offset, sigma of 30 samples", PATH),
+    "offset_sigma": ("Untrimmed buffer offset, sigma over samples", PATH),
     "shifter_levels": ("Level-shifter outputs at a wrong rail", MACRO),
     "mode_change_settle": ("Settling after a mode edge", MACRO),
     "gate_stress": ("Largest gate-source voltage", MACRO),
@@ -365,12 +365,12 @@ def plot_inl(stats, label, path):
     top.fill_between(codes, stats[:, 4], stats[:, 5], color="C0", alpha=0.3, label="1st to 99th percentile")
     top.plot(codes, stats[:, 2], color="C0", linewidth=0.8, label="nominal")
     top.set_ylabel("INL (LSB)")
-    top.legend(fontsize=7, loc="upper right")
+    top.legend(fontsize=7, loc="best")
     bottom.fill_between(codes[1:], stats[1:, 6], stats[1:, 7], color="C1", alpha=0.3, label="1st to 99th percentile")
     bottom.plot(codes[1:], stats[1:, 3], color="C1", linewidth=0.6, label="nominal")
     bottom.set_ylabel("DNL (LSB)")
     bottom.set_xlabel("code")
-    bottom.legend(fontsize=7, loc="upper right")
+    bottom.legend(fontsize=7, loc="best")
     top.set_title(f"INL and DNL at the buffer input over 200 model seeds, {label}", fontsize=9)
     for axis in (top, bottom):
         axis.grid(True, alpha=0.3)
@@ -720,14 +720,17 @@ def document(args, run, run_text, core, rows, cells, corner_list, typ, sections)
                           [[c, short(peaks[c][0]), short(peaks[c][1])] for c in corners if c in peaks]))
     stress = [cells.get(name) for name in ("gate_stress", "gate_drain_stress")]
     body.append("")
-    if all(s and s["worst"].strip() for s in stress):
+    rating = next((spec.get("max") for spec in rows if spec["name"] == "gate_stress"), None)
+    if all(s and s["worst"].strip() for s in stress) and rating is not None:
+        corner = parse_where(stress[0]["where"], corners)[0]
         body.append(
-            "Note that the full-swing gates see the whole of vdd. At vdd 3.6 V the stress bench finds a "
-            f"largest gate-source voltage of {stress[0]['worst']} {stress[0]['unit']} and a largest gate-drain "
-            f"voltage of {stress[1]['worst']} {stress[1]['unit']} ({stress[0]['where']}, {run_a}), above the "
-            "3.3 V that the kit's process specification gives as the maximum for the thick-oxide devices "
-            "(HV-NMOS and HV-PMOS sections). This is an exception to the rating over the upper part of the "
-            "supply range, from 3.3 V to 3.6 V.")
+            "Note that the full-swing gates see the whole of vdd. At vdd "
+            f"{by_name[corner]['vdd']:.2f} V ({corner}) the stress bench finds a largest gate-source voltage "
+            f"of {stress[0]['worst']} {stress[0]['unit']} and a largest gate-drain voltage of "
+            f"{stress[1]['worst']} {stress[1]['unit']} ({run_a}), against the {short(rating)} V that the kit's "
+            "process specification gives as the maximum for the thick-oxide devices (HV-NMOS and HV-PMOS "
+            f"sections). Above vdd = {short(rating)} V the gates exceed that rating, which is an exception "
+            f"over the top of the supply range up to {max(vdd):.2f} V.")
     else:
         body.append("Note that the full-swing gates see the whole of vdd, which is above the kit's 3.3 V gate "
                     "rating at vdd 3.6 V. The stress rows are not in this run.")
@@ -797,7 +800,7 @@ def document(args, run, run_text, core, rows, cells, corner_list, typ, sections)
         captions.append(("datasheet_inl.png", "INL and DNL over 200 model seeds",
                          f"Nominal INL and DNL at the buffer input with the band from the 1st to the 99th "
                          f"percentile of 200 model seeds, at {label}, the row inl's worst. The worst INL of a "
-                         f"seed ranges from {short(low)} to {short(high)} LSB, 99th percentile {short(p99)} LSB. "
+                         f"seed ranges from {short(low)} to {short(high)} LSB. "
                          f"View: {MODEL}. Run A."))
     else:
         body.append("INL and DNL over 200 model seeds: not in this run.")
