@@ -27,6 +27,17 @@ module velt_ctrl_tb;
   logic       reset_seen;   // rst_n has been low: from then on no output may be x or z
   integer     seed;
   integer     checks, mismatches, unknown;
+  initial begin
+    checks = 0; mismatches = 0; unknown = 0;
+  end
+
+  // Count any x or z on an output once reset has been seen, at every output event, steps or not.
+  always @(q or qmode)
+    if (reset_seen && (^{q, qmode} === 1'bx)) begin
+      unknown = unknown + 1;
+      if (unknown <= 10)
+        $display("UNKNOWN at %0t ns (output event): q=%b qmode=%b", $time, q, qmode);
+    end
 
   // Update the reference model from the inputs as they stand now.
   task automatic model_update();
@@ -74,7 +85,6 @@ module velt_ctrl_tb;
 
   initial begin
     seed = SEED;
-    checks = 0; mismatches = 0; unknown = 0;
     ref_q = 'x; ref_mode = 'x; reset_seen = 1'b0;
 
     // Test reset from time zero: every input x, then rst_n low with the others still x.

@@ -222,3 +222,15 @@ the schematic netlists: nothing is drawn or extracted yet.
   without reset, so that it starts from the transient's end (it fell to zero bias).
 - Fix: none yet; the crossing stays on signoff/pending (crossings). The locked slow_cold corner
   (the same MOS, temperature and supply with passives wcs) converges and meets the row.
+
+## F14: velt_ctrl's first floorplan left no room for the stock power grid
+
+- What failed: the first run of velt_ctrl's flow (ORFS's stock flow for ihp-sg13g2, flow/) with
+  CORE_UTILIZATION = 25 stopped in the power grid step: `[ERROR PDN-0185] Insufficient width
+  (34.08 um) to add straps on layer TopMetal1 in grid "grid" with total strap width 40.0 um and
+  offset 13.6 um` (hand run of the flow's make in a work folder under /tmp, 2026-12-25).
+- Cause: the eleven latches take about 300 um2 after synthesis, so a utilisation-sized core was
+  34 um wide, narrower than the stock grid's TopMetal1 straps with their 13.6 um offset need.
+- Fix: flow/config.mk gives the die and core areas (a 65 x 65 um core inside 17.5 um margins for
+  the stock rings); the flow then ran to the final design in 55 s, met timing at both Liberty
+  corners and routed with no violation (`signoff sim signoff/velt.toml flow`, 2026-12-25).
