@@ -33,7 +33,7 @@ FIGSIZE, DPI = (6.4, 4.0), 100
 # core's view in the run (extracted or schematic)
 PATH = "velt_path on transistors, core {core}, other blocks schematic"
 MACRO = "whole macro on transistors, core {core}, other blocks schematic"
-RESIDUE = "schematic: velt_path rebuilt from its blocks, the core's parts included, with ammeters"
+RESIDUE = "schematic, velt_path rebuilt from its blocks (the core's parts included) with ammeters"
 COMPLOOP = "velt_path with comp's loop broken, core {core}, other blocks schematic"
 MODEL = "model (Verilog-A), parameters from the run's block simulations"
 MODELMATCH = "model against velt_path on transistors, core {core}"
@@ -418,7 +418,8 @@ def step_traces(run, corners):
 def plot_step(traces, corners, path):
     figure, (left, right) = plt.subplots(1, 2, figsize=FIGSIZE, dpi=DPI)
     colour = colours(corners)
-    for (corner, name), (times, values, final, seconds) in traces.items():
+    for corner, name in ((c, n) for c in corners for n in ("step.dat", "down.dat")):
+        times, values, final, seconds = traces[corner, name]
         style = "-" if name == "step.dat" else "--"
         label = corner if name == "step.dat" else None
         left.plot(times * 1e6, values, style, color=colour[corner], linewidth=0.8, label=label)
