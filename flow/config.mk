@@ -20,9 +20,10 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 # hold margin 0.1 ns: the flow's last slack came within 25 ps of sign-off's on a small block
 export HOLD_SLACK_MARGIN = 0.1
 
-# floorplan: 11 latches and their buffers (about 300 um2 of cells after synthesis) in a core of
-# 65 x 65 um: the stock grid's TopMetal1 straps (offset 13.6 um, 40 um of straps in all) need
-# 54 um of core width; 17.5 um margins hold the stock core rings
+# floorplan: 11 latches (299 um2 after synthesis; the flow adds input, output and clock
+# buffers) in a core of 65 x 65 um: the stock grid's TopMetal1 straps (offset 13.6 um, 40 um of
+# straps in all) need about 54 um of core width (design failure F14); 17.5 um margins hold the
+# stock core rings
 export DIE_AREA  = 0 0 100 100
 export CORE_AREA = 17.5 17.5 82.5 82.5
 export PLACE_DENSITY    = 0.60
