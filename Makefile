@@ -11,7 +11,7 @@ deps:
 tables:
 	$(PYTHON) scripts/tables.py
 
-tran: deps layout
+tran: deps layout ctrl-netlist
 	$(SIGNOFF) sim $(CONFIG) staircase --corner typ
 	$(PYTHON) scripts/plot.py staircase build/signoff/velt.sim.staircase/spec/staircase/typ doc/staircase.png
 

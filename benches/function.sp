@@ -1,5 +1,5 @@
 * velt function at one code, from its complement
-.include ../spice/velt_analog.spice
+.include ../spice/velt.spice
 .include supplies.inc
 .include klu.inc
 .param code=341
@@ -44,33 +44,42 @@ rd1 d1_src d1 1k
 rd0 d0_src d0 1k
 rmode mode_src mode 1k
 
+* clear the latch at 4.2 us with the code still on the pins, ld held high
+vld ld_src 0 {vddd}
+rld ld_src ld 1k
+vrst rst_src 0 pwl(0 {vddd} 4.2u {vddd} 4.201u 0)
+rrst rst_src rst_n 1k
+
 * macro and varactor load
-xdut vdd vddd 0 vrefh vrefl d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 mode out velt_analog
+xdut vdd vddd 0 vrefh vrefl d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 mode ld rst_n out velt
 rload out vcap 1k
 cload vcap 0 50p
 
 .control
 set numdgt=10
-save v(vcap) v(out) v(vrefh) v(vrefl) v(xdut.xp.dac) v(xdut.xp.xbias.nr) v(xdut.xp.xcomp.foot)
-save v(xdut.b9) v(xdut.b8) v(xdut.b7) v(xdut.b6) v(xdut.b5) v(xdut.b4) v(xdut.b3) v(xdut.b2) v(xdut.b1) v(xdut.b0)
-save v(xdut.bb9) v(xdut.bb8) v(xdut.bb7) v(xdut.bb6) v(xdut.bb5) v(xdut.bb4) v(xdut.bb3) v(xdut.bb2) v(xdut.bb1) v(xdut.bb0)
-save v(xdut.fast) v(xdut.fastb)
+save v(vcap) v(out) v(vrefh) v(vrefl) v(xdut.xa.xp.dac) v(xdut.xa.xp.xbias.nr) v(xdut.xa.xp.xcomp.foot)
+save v(xdut.xa.b9) v(xdut.xa.b8) v(xdut.xa.b7) v(xdut.xa.b6) v(xdut.xa.b5) v(xdut.xa.b4) v(xdut.xa.b3) v(xdut.xa.b2) v(xdut.xa.b1) v(xdut.xa.b0)
+save v(xdut.xa.bb9) v(xdut.xa.bb8) v(xdut.xa.bb7) v(xdut.xa.bb6) v(xdut.xa.bb5) v(xdut.xa.bb4) v(xdut.xa.bb3) v(xdut.xa.bb2) v(xdut.xa.bb1) v(xdut.xa.bb0)
+save v(xdut.xa.fast) v(xdut.xa.fastb)
 
 * run from the operating point at the complement
 * The step settles to 1 LSB in at most 1.66 us (step row, slow_cold): read 2.5 us after the edge.
-tran 2n 4.1u
+* After the reset, quiet mode takes a full-scale fall down to within 3 LSB of code 0 in about
+* 30 us at slow_cold, so the run ends 35.8 us after the reset; a 10 ns largest step keeps that
+* tail short and leaves the reading at 4.0 us unchanged to six digits (code 1023, slow_cold).
+tran 2n 40u 0 10n
 let tend = time[length(time) - 1]
 
-if tend lt 4.09u
+if tend lt 39.99u
   echo "transient stopped at $&tend s, running checks failed, no figures"
 else
   * check bias, foot and buffer at the start
-  meas tran nr_start find v(xdut.xp.xbias.nr) at=0.4u
-  meas tran foot_start find v(xdut.xp.xcomp.foot) at=0.4u
+  meas tran nr_start find v(xdut.xa.xp.xbias.nr) at=0.4u
+  meas tran foot_start find v(xdut.xa.xp.xcomp.foot) at=0.4u
   meas tran refh_start find v(vrefh) at=0.4u
   meas tran refl_start find v(vrefl) at=0.4u
   meas tran out_start find v(out) at=0.4u
-  meas tran dac_start find v(xdut.xp.dac) at=0.4u
+  meas tran dac_start find v(xdut.xa.xp.dac) at=0.4u
   let ibias_ua = nr_start/33e3*1e6
   let foot_pct = 100*(foot_start - refl_start)/(refh_start - refl_start)
   let out_mv = 1000*(out_start - dac_start)
@@ -84,29 +93,48 @@ else
   let wrong = 0
   foreach k 0 1 2 3 4 5 6 7 8 9
     let bit = floor(c/2^$k) - 2*floor(c/2^($k + 1))
-    meas tran bq find v(xdut.b$k) at=0.4u
-    meas tran bbq find v(xdut.bb$k) at=0.4u
-    meas tran bf find v(xdut.b$k) at=4.0u
-    meas tran bbf find v(xdut.bb$k) at=4.0u
+    meas tran bq find v(xdut.xa.b$k) at=0.4u
+    meas tran bbq find v(xdut.xa.bb$k) at=0.4u
+    meas tran bf find v(xdut.xa.b$k) at=4.0u
+    meas tran bbf find v(xdut.xa.bb$k) at=4.0u
     let wrong = wrong + bit*(bq gt 0.1*supply) + (1 - bit)*(bq lt 0.9*supply)
     let wrong = wrong + bit*(bbq lt 0.9*supply) + (1 - bit)*(bbq gt 0.1*supply)
     let wrong = wrong + bit*(bf lt 0.9*supply) + (1 - bit)*(bf gt 0.1*supply)
     let wrong = wrong + bit*(bbf gt 0.1*supply) + (1 - bit)*(bbf lt 0.9*supply)
   end
-  meas tran fastq find v(xdut.fast) at=0.4u
-  meas tran fastbq find v(xdut.fastb) at=0.4u
-  meas tran fastf find v(xdut.fast) at=4.0u
-  meas tran fastbf find v(xdut.fastb) at=4.0u
+  meas tran fastq find v(xdut.xa.fast) at=0.4u
+  meas tran fastbq find v(xdut.xa.fastb) at=0.4u
+  meas tran fastf find v(xdut.xa.fast) at=4.0u
+  meas tran fastbf find v(xdut.xa.fastb) at=4.0u
   let wrong = wrong + (fastq gt 0.1*supply) + (fastbq lt 0.9*supply)
   let wrong = wrong + (fastf lt 0.9*supply) + (fastbf gt 0.1*supply)
+
+  * count lines off code 0 and quiet once the reset has cleared the latch
+  let cleared = 0
+  foreach k 0 1 2 3 4 5 6 7 8 9
+    meas tran br find v(xdut.xa.b$k) at=5.0u
+    meas tran bbr find v(xdut.xa.bb$k) at=5.0u
+    let cleared = cleared + (br gt 0.1*supply) + (bbr lt 0.9*supply)
+  end
+  meas tran fastr find v(xdut.xa.fast) at=5.0u
+  meas tran fastbr find v(xdut.xa.fastb) at=5.0u
+  let cleared = cleared + (fastr gt 0.1*supply) + (fastbr lt 0.9*supply)
+  echo "lines off code 0 and quiet after the reset: $&cleared"
+  let wrong = wrong + cleared
 
   * read vcap against the ideal line
   meas tran vcap_end find v(vcap) at=4.0u
   let lsb = 2/1024
   let err = (vcap_end - (0.5 + c*lsb))/lsb
+
+  * read vcap against code 0 at the end of the reset
+  meas tran vcap_reset find v(vcap) at=40u
+  let reset_err = (vcap_reset - 0.5)/lsb
+  echo "vcap after the reset, from code 0: $&reset_err LSB"
   if alive
     echo "lines_wrong = $&wrong"
     echo "err_lsb = $&err"
+    echo "err_lsb = $&reset_err"
   else
     echo "running checks failed, no figures"
   end

@@ -1,5 +1,6 @@
 * velt supply current, fast mode
-.include ../spice/velt_analog.spice
+.include ../spice/velt.spice
+.include latchpins.inc
 .include supplies.inc
 
 * code pins held at .param code, 1 kohm; each code is its own transient from its operating
@@ -29,7 +30,7 @@ rd0 d0_src d0 1k
 rmode mode_src mode 1k
 
 * macro and varactor load
-xdut vdd vddd 0 vrefh vrefl d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 mode out velt_analog
+xdut vdd vddd 0 vrefh vrefl d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 mode ld rst_n out velt
 rload out vcap 1k
 cload vcap 0 50p
 
@@ -39,13 +40,13 @@ foreach c 0 512 1023
   alterparam code = $c
   reset
   * the save list is given after each reset, which would otherwise leave every node saved
-  save i(vvdd) i(vvddd) v(xdut.xp.xbias.nr) v(vcap) v(out)
+  save i(vvdd) i(vvddd) v(xdut.xa.xp.xbias.nr) v(vcap) v(out)
   tran 20n 4u
 
   * average supply current and bias over the last 1 us
   meas tran ivdd avg i(vvdd) from=3u to=4u
   meas tran ivddd avg i(vvddd) from=3u to=4u
-  meas tran nr avg v(xdut.xp.xbias.nr) from=3u to=4u
+  meas tran nr avg v(xdut.xa.xp.xbias.nr) from=3u to=4u
 
   * print only while the bias runs
   let ibias_ua = nr/33e3*1e6

@@ -1,5 +1,6 @@
 * velt code staircase, fast mode
-.include ../spice/velt_analog.spice
+.include ../spice/velt.spice
+.include latchpins.inc
 .include supplies.inc
 
 * codes 0, 128, ..., 896 every 4 us, then 1023 at 32 us
@@ -28,15 +29,15 @@ rd0 d0_src d0 1k
 rmode mode_src mode 1k
 
 * macro and varactor load
-xdut vdd vddd 0 vrefh vrefl d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 mode out velt_analog
+xdut vdd vddd 0 vrefh vrefl d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 mode ld rst_n out velt
 rload out vcap 1k
 cload vcap 0 50p
 
 .control
 set numdgt=10
-save v(vcap) v(xdut.xp.dac)
+save v(vcap) v(xdut.xa.xp.dac)
 tran 10n 40u
-wrdata staircase.dat v(vcap) v(xdut.xp.dac)
+wrdata staircase.dat v(vcap) v(xdut.xa.xp.dac)
 
 * settled level at the end of each step
 foreach t 3.9u 7.9u 11.9u 15.9u 19.9u 23.9u 27.9u 31.9u 39.9u

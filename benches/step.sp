@@ -1,5 +1,6 @@
 * velt full-scale step, fast mode
-.include ../spice/velt_analog.spice
+.include ../spice/velt.spice
+.include latchpins.inc
 .include supplies.inc
 .include klu.inc
 .param up=1 cload=50p
@@ -30,7 +31,7 @@ rd0 d0_src d0 1k
 rmode mode_src mode 1k
 
 * macro and varactor load
-xdut vdd vddd 0 vrefh vrefl d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 mode out velt_analog
+xdut vdd vddd 0 vrefh vrefl d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 mode ld rst_n out velt
 rload out vcap 1k
 cload vcap 0 {cload}
 
@@ -40,14 +41,14 @@ foreach dir 1 0
   alterparam up = $dir
   reset
   * the save list is given after each reset, which would otherwise leave every node saved
-  save v(vcap) v(out) v(xdut.xp.dac) v(xdut.xp.xbias.nr) v(xdut.xp.xcomp.foot) v(vrefh) v(vrefl) v(d0_src)
+  save v(vcap) v(out) v(xdut.xa.xp.dac) v(xdut.xa.xp.xbias.nr) v(xdut.xa.xp.xcomp.foot) v(vrefh) v(vrefl) v(d0_src)
   tran 2n 3.5u
 
   * running checks on the start, just before the edge
-  meas tran nr_start find v(xdut.xp.xbias.nr) at=0.4u
-  meas tran foot_start find v(xdut.xp.xcomp.foot) at=0.4u
+  meas tran nr_start find v(xdut.xa.xp.xbias.nr) at=0.4u
+  meas tran foot_start find v(xdut.xa.xp.xcomp.foot) at=0.4u
   meas tran out_start find v(out) at=0.4u
-  meas tran dac_start find v(xdut.xp.dac) at=0.4u
+  meas tran dac_start find v(xdut.xa.xp.dac) at=0.4u
   let ibias_ua = nr_start/33e3*1e6
   let foot_pct = 100*(foot_start - 0.5)/2
   let out_mv = 1000*(out_start - dac_start)

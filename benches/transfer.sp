@@ -1,11 +1,12 @@
 * velt transfer at one code
-.include ../spice/velt_analog.spice
+.include ../spice/velt.spice
+.include latchpins.inc
 .include supplies.inc
 .include codes.inc
 .param code=512 mode=1
 
 * macro and varactor load
-xdut vdd vddd 0 vrefh vrefl d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 mode out velt_analog
+xdut vdd vddd 0 vrefh vrefl d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 mode ld rst_n out velt
 rload out vcap 1k
 cload vcap 0 50p
 
@@ -14,9 +15,9 @@ set numdgt=10
 op
 
 * running checks
-let ibias_ua = v(xdut.xp.xbias.nr)/33e3*1e6
-let foot_pct = 100*(v(xdut.xp.xcomp.foot) - v(vrefl))/(v(vrefh) - v(vrefl))
-let out_mv = 1000*(v(out) - v(xdut.xp.dac))
+let ibias_ua = v(xdut.xa.xp.xbias.nr)/33e3*1e6
+let foot_pct = 100*(v(xdut.xa.xp.xcomp.foot) - v(vrefl))/(v(vrefh) - v(vrefl))
+let out_mv = 1000*(v(out) - v(xdut.xa.xp.dac))
 let alive = (ibias_ua gt 1.25) & (ibias_ua lt 5) & (abs(foot_pct) lt 5) & (abs(out_mv) lt 5)
 echo "ibias_ua $&ibias_ua foot_pct $&foot_pct out_mv $&out_mv"
 
