@@ -1,9 +1,4 @@
-// velt_ctrl: the input latch of velt, 1.2 V standard-cell logic ahead of the eleven level
-// shifters of velt_analog (architecture, sections 1 and 8).
-//   ld high:   transparent, q follows d and qmode follows mode
-//   ld low:    holds the last code and mode
-//   rst_n low: clears q to code 0 and qmode to quiet (0), asynchronously, whatever ld does
-// mode and qmode: 1 = fast, 0 = quiet.
+// velt input latch
 `timescale 1ns / 1ps
 
 module velt_ctrl (
