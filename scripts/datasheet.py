@@ -32,7 +32,8 @@ FIGSIZE, DPI = (6.4, 4.0), 100
 # views of the rows: the specification's rows and the README's View column; {core} is the
 # core's view in the run (extracted or schematic)
 PATH = "velt_path on transistors, core {core}, other blocks schematic"
-MACRO = "whole macro on transistors, core {core}, other blocks schematic"
+MACRO = "velt: velt_ctrl synthesised on the kit's standard cells, velt_analog on transistors, core {core}, other blocks schematic"
+ANALOG = "velt_analog (below the latch) on transistors, core {core}, other blocks schematic"
 RESIDUE = "schematic, velt_path rebuilt from its blocks (the core's parts included) with ammeters"
 COMPLOOP = "velt_path with comp's loop broken, core {core}, other blocks schematic"
 MODEL = "model (Verilog-A), parameters from the run's block simulations"
@@ -52,7 +53,7 @@ ROWS = {
     "transfer_error": ("Transfer error at 33 codes", MACRO),
     "function": ("Transfer error after one code edge", MACRO),
     "comp_loop_pm": ("Phase margin of the compensation loop", COMPLOOP),
-    "powerup_state": ("Output after power-up, vdd first", MACRO),
+    "powerup_state": ("Output after power-up, vdd first", ANALOG),
     "ctrl_bench": ("Input latch bench failures", RTL),
     "flow_slack_slow": ("Input latch slack, slow corner", ROUTED),
     "flow_slack_fast": ("Input latch slack, fast corner", ROUTED),
@@ -60,9 +61,9 @@ ROWS = {
     "noise_integrated": ("Integrated output noise, 1 kHz to 1 MHz, quiet mode", PATH),
     "offset_sigma": ("Untrimmed buffer offset, sigma over samples", PATH),
     "shifter_levels": ("Level-shifter outputs at a wrong rail", MACRO),
-    "mode_change_settle": ("Settling after a mode edge", MACRO),
-    "gate_stress": ("Largest gate-source voltage", MACRO),
-    "gate_drain_stress": ("Largest gate-drain voltage", MACRO),
+    "mode_change_settle": ("Settling after a mode edge", ANALOG),
+    "gate_stress": ("Largest gate-source voltage", ANALOG),
+    "gate_drain_stress": ("Largest gate-drain voltage", ANALOG),
 }
 
 # committed plots that the datasheet shows as they are, and the runs that made them

@@ -98,9 +98,9 @@ def test_full_run_writes_rows_views_and_figures(tmp_path):
     expected = {
         "carry_dnl": ("-0.3 LSB", "slow_cold sample 1", "met", "velt_path on transistors, core extracted"),
         "inl": ("0.79 LSB", "typ sample 1", "met", "model (Verilog-A)"),
-        "step_settle": ("1.4 us", "slow_cold", "met", "whole macro on transistors, core extracted"),
+        "step_settle": ("1.4 us", "slow_cold", "met", "velt_analog on transistors, core extracted"),
         "noise_integrated": ("32 uV", "slow_cold", "missed (stretch, gates nothing)", "velt_path"),
-        "gate_drain_stress": ("3.5 V", "slow_cold", "missed (stretch, gates nothing)", "whole macro"),
+        "gate_drain_stress": ("3.5 V", "slow_cold", "missed (stretch, gates nothing)", "velt_analog (below the latch)"),
     }
     for name, cells in expected.items():
         line = row_line(text, name)
