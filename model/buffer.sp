@@ -1,0 +1,59 @@
+* velt buffer block run for the model
+.include ../spice/velt_path.spice
+.include ../benches/supplies.inc
+.param code=512 mode=1
+
+* code and mode lines
+vcode code_in 0 {code}
+.include ../benches/pathbits.inc
+
+* analog path and varactor load; the 0 V source in the feedback line takes the loop-gain
+* injection and leaves the operating point and the noise closed-loop
+xdut vdd 0 vrefh vrefl b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bb9 bb8 bb7 bb6 bb5 bb4 bb3 bb2 bb1 bb0
++ fast fastb out fb velt_path
+vinject fb out dc 0 ac 1
+rload out vcap 1k
+cload vcap 0 50p
+
+* keep the operating point that ac solves as a plot of its own, for the running checks: a
+* separate op solves the same point again, with a gmin ramp each time
+.option keepopinfo
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=15
+
+* fast mode, then quiet mode: loop gain and output noise at out. The plots come as op1 ac1
+* (fast), op2 noise2 noise3 (fast noise), op3 ac3, op4 noise4 noise5; each operating point line
+* names its mode line, so that another order fails
+foreach m 1 0
+  alterparam mode = $m
+  reset
+  ac dec 10 1k 100meg
+  let gain_db = db(-v(out)/v(fb))
+  let phase_deg = 180/pi*cph(-v(out)/v(fb))
+  noise v(out) vinject dec 5 10 1meg
+end
+
+* running checks and offset on each operating point of ac
+foreach n 1 3
+  setplot op$n
+  let ibias_ua = v(xdut.xbias.nr)/33e3*1e6
+  let foot_pct = 100*(v(xdut.xcomp.foot) - v(vrefl))/(v(vrefh) - v(vrefl))
+  let vos_mv = 1000*(v(out) - v(xdut.dac))
+  let fast_v = v(fast)
+  echo "buffer_op $&fast_v $&ibias_ua $&foot_pct $&vos_mv"
+end
+
+* loop gains and spectra
+setplot ac1
+wrdata buffer_ac_1.dat gain_db phase_deg
+setplot ac3
+wrdata buffer_ac_0.dat gain_db phase_deg
+setplot noise2
+wrdata buffer_noise_1.dat onoise_spectrum
+setplot noise4
+wrdata buffer_noise_0.dat onoise_spectrum
+.endc
+.end
