@@ -21,7 +21,7 @@ noise: deps layout
 
 # draw the core and measure its two kit rules, run the extractors' tests, then every
 # configuration in signoff/
-test: deps rules ctrl-netlist
+test: deps rules ctrl-netlist model
 	$(PYTHON) -m pytest -q tests
 	status=0; \
 	$(SIGNOFF) run signoff/core.toml || status=1; \
@@ -74,3 +74,12 @@ flow:
 ctrl-netlist:
 	$(PYTHON) flow/flow.py --dir build/ctrl/synth --synth-only build/ctrl/velt_ctrl.v
 	$(PYTHON) scripts/ctrl_netlist.py build/ctrl/velt_ctrl.v build/ctrl/velt_ctrl.spice
+
+# the Verilog-A model (OpenVAF), and the INL over 200 seeds on it at typ (signoff/velt.toml inl)
+.PHONY: model inl
+model:
+	mkdir -p build/model
+	openvaf model/velt.va -o build/model/velt.osdi
+
+inl: deps layout model
+	$(SIGNOFF) sim $(CONFIG) inl --corner typ --samples 2
