@@ -76,9 +76,11 @@ First review of the plan
      - serious
      - Input latch transparent while ld is high; whole-macro benches drive the code pins at the
        corner's vddd through 1 kohm.
-     - ``function``, ``transfer``, ``step`` and ``modechange`` drive the pins at the corner's
-       vddd through 1 kohm; row shifter_levels (R3). The latch is not built yet
-       (signoff/pending, input_latch).
+     - ``function``, ``transfer``, ``step`` and ``idd`` drive velt (velt_ctrl synthesised on the
+       kit's standard cells, then velt_analog) with ld and rst_n held high through 1 kohm and
+       the code pins at the corner's vddd through 1 kohm; ``function`` also clears the latch
+       with rst_n and reads vcap against code 0 in quiet mode; row shifter_levels (R3);
+       ``ctrl`` bench (row ctrl_bench) and its planted fault ctrl_reset_bit3.
    * - DR8
      - The quiet-mode noise margin was 1.3x, not 2x.
      - moderate
@@ -94,7 +96,8 @@ First review of the plan
      - The INL budget missed the sawtooth from eps x Ron.
      - moderate
      - Budget of 0.7 LSB; the model carries eps and Ron per position.
-     - Rows inl and model_dnl_match, which come with the model (signoff/pending, model).
+     - Rows inl (model, 200 seeds) and model_dnl_match (model against the transistors' carry
+       DNL, same sample), benches ``inl`` and ``modelmatch``.
    * - DR11
      - Small sums in the budgets were wrong.
      - minor
@@ -187,8 +190,8 @@ above are estimates of the plan, made before any circuit was simulated.
        the final state alone passes.
      - serious
      - No row on that order, because the IP cannot limit it without a 27 LSB drop at code 1023.
-       The datasheet (not written yet) states vdd first and the references at most vdd + 0.3 V
-       as an absolute-maximum condition, with the bench's peak reference current.
+       The datasheet states vdd first and the references at most vdd + 0.3 V as an
+       absolute-maximum condition, with the bench's peak reference current.
      - ``powerup`` prints the peak reference current in both orders; row powerup_state judges
        vdd first.
    * - R6
@@ -201,7 +204,7 @@ above are estimates of the plan, made before any circuit was simulated.
    * - R7
      - At vdd 3.6 V every full-swing gate sees 3.6 V against the kit's rating of 3.3 V.
      - moderate
-     - Listed as an exception of the 3.6 V corner in the datasheet (not written yet).
+     - Listed as an exception of the 3.6 V corner in the datasheet.
      - ``stress`` bench (stretch rows).
    * - R8
      - The review table was kept in the wrong folder and format.
