@@ -60,3 +60,66 @@ def test_short_row_fails(tmp_path):
 def test_missing_table_fails(tmp_path):
     with pytest.raises(fit.FitError):
         fit.read_table(tmp_path / "none.dat")
+
+
+def synthetic_sweep(seed=3):
+    """Node voltages of the carry sweep from a known string, residues and trees."""
+    draw = np.random.default_rng(seed)
+    r1 = 1000 * (1 + 0.002 * draw.standard_normal(64))
+    shares = 1 + 0.005 * draw.standard_normal(16)
+    r2 = shares / shares.mean() * 4 * r1.mean()
+    eps_t = 0.006 + 0.002 * np.sin(np.arange(64) / 9)
+    eps_b = 0.004 - 0.001 * np.cos(np.arange(64) / 7)
+    ron_h = 2000 + 30 * np.arange(64)
+    ron_l = 1800 + 25 * np.arange(64)
+    irep = 0.49e-6
+    codes = [1023, 0] + [c for k in range(1, 64) for c in (16 * k - 1, 16 * k)]
+    table = {name: [] for name in ["v(code_in)", "v(vrefh)", "v(vrefl)", "v(xdut.vh)", "v(xdut.vl)",
+                                   "v(xdut.dac)", "v(out)", "v(xdut.xbias.nr)", "v(xdut.xcomp.foot)"]
+             + [f"v(xdut.t{k})" for k in range(1, 64)] + [f"v(xdut.xcore.c{j})" for j in range(1, 16)]}
+    for code in codes:
+        p = code // 16
+        ich = 0.49e-6
+        for _ in range(20):
+            # nodal solution of taps t0..t64 with the references through 100 ohm
+            g = np.zeros((65, 65))
+            i = np.zeros(65)
+            for k in range(64):
+                a, b, c = k, k + 1, 1 / r1[k]
+                g[a, a] += c; g[b, b] += c; g[a, b] -= c; g[b, a] -= c
+            g[0, 0] += 1 / 100; i[0] += 0.5 / 100
+            g[64, 64] += 1 / 100; i[64] += 2.5 / 100
+            i[64] -= irep
+            i[p] += eps_b[p] * ich
+            i[p + 1] -= eps_t[p] * ich
+            taps = np.linalg.solve(g, i)
+            vh = taps[p + 1] - eps_t[p] * ich * ron_h[p]
+            vl = taps[p] + eps_b[p] * ich * ron_l[p]
+            ich = (vh - vl) / r2.sum()
+        channel = vl + (vh - vl) * np.concatenate([[0], np.cumsum(r2)]) / r2.sum()
+        dac = channel[code % 16]
+        row = [code, taps[64], taps[0], vh, vl, dac, dac, 2.6e-6 * 33e3, taps[0]]
+        row += list(taps[1:64]) + list(channel[1:16])
+        for name, value in zip(table, row):
+            table[name].append(value)
+    table = {name: np.array(values) for name, values in table.items()}
+    return table, r1, r2, eps_t, eps_b, ron_h, ron_l, irep
+
+
+def test_path_derivation_recovers_a_known_string():
+    table, r1, r2, eps_t, eps_b, ron_h, ron_l, irep = synthetic_sweep()
+    path = fit.derive_path(table)
+    assert np.max(np.abs(path["r1"] / r1 - 1)) < 1e-6
+    assert np.max(np.abs(path["r2"] / r2 - 1)) < 1e-6
+    assert np.max(np.abs(path["eps_b"] - eps_b)) < 1e-6
+    assert np.max(np.abs(path["eps_t"][:63] - eps_t[:63])) < 1e-6
+    assert np.max(np.abs(path["ron_h"][:63] / ron_h[:63] - 1)) < 1e-3
+    assert np.max(np.abs(path["ron_l"] / ron_l - 1)) < 1e-3
+    assert path["irep"] == pytest.approx(irep, rel=1e-4)
+
+
+def test_path_derivation_needs_every_carry_code():
+    table, *_ = synthetic_sweep()
+    short = {name: values[:-2] for name, values in table.items()}
+    with pytest.raises(fit.FitError):
+        fit.derive_path(short)
