@@ -234,3 +234,17 @@ the schematic netlists: nothing is drawn or extracted yet.
 - Fix: flow/config.mk gives the die and core areas (a 65 x 65 um core inside 17.5 um margins for
   the stock rings); the flow then ran to the final design in 55 s, met timing at both Liberty
   corners and routed with no violation (`signoff sim signoff/velt.toml flow`, 2026-12-25).
+
+## F15: the model's code sweep read the last code's output at some codes
+
+- What failed: the first model deck of the model-match bench stepped the code with `.dc` one code
+  a point. From code 751 up, the model's dac voltage at each carry code equalled the transistors'
+  at the code below, 1.95 mV off, although the code lines of every row spelled their code (run
+  folder of model/modelmatch.py on typ sample 1, by hand, 2026-12-25).
+- Cause: ngspice accepted the first point after a code change with the model's output still at
+  the last code's value. The code lines are smooth thresholds with no slope at their levels, so
+  the Jacobian does not link the output to them, and the point passed the convergence test. With
+  two points a code, the first of the pair differed from the second at 283 of the 1024 codes.
+- Fix: the model decks step the code by a quarter code and drop the first point of each code; the
+  other points must agree to 1 nV, or the run fails. The model then gives the block run's dac
+  voltage to 0.2 uV at all 128 carry codes.
