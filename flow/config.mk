@@ -1,4 +1,4 @@
-# velt_ctrl on ORFS's stock flow for ihp-sg13g2 (flow/run.sh copies this folder and the RTL
+# velt_ctrl on ORFS's stock flow for ihp-sg13g2 (flow/flow.py copies this folder and the RTL
 # into its work folder and runs the flow there); the settings follow the sign-off tool's notes
 # on the stock flow's traps (every kit, ihp-sg13g2)
 export DESIGN_NAME     = velt_ctrl
