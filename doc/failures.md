@@ -2,8 +2,8 @@
 
 Each entry is a design failure met while building velt: what failed, its cause and its fix. The
 notes of the block work kept in the helpers' run folders were lost with those folders; the entries
-below are those whose record survives, and each names where it was seen. Every figure here is of
-the schematic netlists: nothing is drawn or extracted yet.
+below are those whose record survives, and each names where it was seen and in which view
+(schematic netlists up to F8, the drawn core from F9 on where the entry says so).
 
 ## F1: the whole macro's operating point takes a gmin ramp at every code
 
