@@ -315,6 +315,56 @@ def derive_buffer(folder, log):
     return params
 
 
+# ---- the mirror: independent copies of the compensation current source ---------------------
+
+MIRROR_COPIES = 12
+MIRROR_COLUMNS = ("copy", "irep", "isrc", "isnk", "foot", "nr")
+
+
+def derive_mirror(table, copies=MIRROR_COPIES):
+    """eps_t and eps_b of each copy, against its own replica current with the foot at vrefl.
+
+    The path's residues are over the channel current, which the global string sets; the
+    amplifier's offset moves the replica current (the foot sits off vrefl) and not the channel
+    current, so each copy's reference is its replica current scaled to the foot at vrefl:
+    I_ref = I_rep (vrefh - vrefl)/(vrefh - foot). Then eps_t = 1 - I_src/I_ref and
+    eps_b = 1 - I_snk/I_ref, the path's signs (eps_t out of tap p+1, eps_b into tap p).
+    """
+    missing = [name for name in MIRROR_COLUMNS if name not in table]
+    if missing:
+        raise FitError("mirror: no column " + " ".join(missing))
+    copy = np.rint(table["copy"]).astype(int)
+    if copy.tolist() != list(range(1, copies + 1)):
+        raise FitError(f"mirror: rows are copies {copy.tolist()}, expected 1..{copies}")
+
+    # running checks of each copy, as the path's
+    ibias_ua = table["nr"] / 33e3 * 1e6
+    foot_pct = 100 * (table["foot"] - REF_LOW) / (REF_HIGH - REF_LOW)
+    alive = (ibias_ua > 1.25) & (ibias_ua < 5) & (np.abs(foot_pct) < 5)
+    for name in ("irep", "isrc", "isnk"):
+        alive &= table[name] > 0
+    if not alive.all():
+        raise FitError(f"mirror: running checks fail at copies {(copy[~alive]).tolist()}")
+
+    iref = table["irep"] * (REF_HIGH - REF_LOW) / (REF_HIGH - table["foot"])
+    return {"eps_t": 1 - table["isrc"] / iref, "eps_b": 1 - table["isnk"] / iref,
+            "ibias_ua": ibias_ua, "foot_mv": 1000 * (table["foot"] - REF_LOW),
+            "irep": table["irep"], "copies": copies}
+
+
+def mirror_run(folder, header, netlist):
+    """The mirror deck: each copy's eps_t and eps_b (the inl bench's run only)."""
+    deck = bench_deck(MODEL / "mirror.sp", folder / "mirror.sp", header, netlist)
+    say(f"block run: mirror, {MIRROR_COPIES} copies of comp, bias and compout, one operating point")
+    ngspice(deck, folder, ["mirror.dat"])
+    mirror = derive_mirror(read_table(folder / "mirror.dat"))
+    say("copy  ibias_ua  foot_mV  eps_t_pct  eps_b_pct")
+    for k in range(mirror["copies"]):
+        say(f"{k + 1:4d}  {mirror['ibias_ua'][k]:8.4f}  {mirror['foot_mv'][k]:7.3f}  "
+            f"{100 * mirror['eps_t'][k]:9.4f}  {100 * mirror['eps_b'][k]:9.4f}")
+    return mirror
+
+
 # ---- block runs and the model card ----------------------------------------------------------
 
 def block_runs(folder, header, netlist):

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""velt INL over all codes on the model, 200 seeds of unit mismatch"""
+"""velt INL over all codes on the model, 200 seeds of unit and mirror mismatch"""
 
 import csv
 import math
@@ -64,6 +64,54 @@ def unit_sigma(card, w, l, ohms):
     return (1 - heads / ohms) * math.sqrt(sheet ** 2 + width ** 2 + length ** 2)
 
 
+# the architecture's random-eps estimate (velt architecture, section 3, Accuracy, with the design
+# review's DR9): mirror mismatch 1.2 to 2 % at 64 um^2, as 1/sqrt(area) at the pairs' sizes
+ARCH_MISMATCH_64UM2 = (0.012, 0.020)
+ARCH_NMOS_UM2 = 200.0
+ARCH_PMOS_UM2 = 80.0
+
+
+def architecture_eps():
+    """Sigma of eps_b (sense to sink, one NMOS pair) and eps_t (sense to diode feed, an NMOS
+    pair, then the PMOS diode to source, a PMOS pair), low and high ends of the estimate."""
+    sink = [m * math.sqrt(64 / ARCH_NMOS_UM2) for m in ARCH_MISMATCH_64UM2]
+    source = [m * math.sqrt(64 / ARCH_NMOS_UM2 + 64 / ARCH_PMOS_UM2) for m in ARCH_MISMATCH_64UM2]
+    return source, sink
+
+
+def mirror_spread(eps_t, eps_b):
+    """Mean and sample covariance (ddof 1) of the copies' (eps_t, eps_b).
+
+    Fails on fewer than three copies, a value that is not finite, or copies that do not differ
+    (no mismatch drawn): the spread is then undecided, not zero.
+    """
+    values = np.vstack([np.asarray(eps_t, dtype=float), np.asarray(eps_b, dtype=float)])
+    if values.shape[1] < 3:
+        raise fit.FitError(f"mirror: {values.shape[1]} copies, at least 3 needed for a spread")
+    if not np.all(np.isfinite(values)):
+        raise fit.FitError("mirror: eps not finite")
+    mean = values.mean(axis=1)
+    covariance = np.cov(values, ddof=1)
+    if np.min(np.diag(covariance)) < 1e-12 or \
+            np.linalg.det(covariance) <= 1e-6 * np.prod(np.diag(covariance)):
+        raise fit.FitError("mirror: the copies do not differ, or eps_t and eps_b move as one: no spread")
+    return mean, covariance
+
+
+def mirror_draw(draw, covariance):
+    """One seed's mirror deviations (source, sink) from N(0, covariance)."""
+    return np.linalg.cholesky(covariance) @ draw.standard_normal(2)
+
+
+def seed_residues(eps_t, eps_b, mean, deviation):
+    """One seed's eps profiles: the sample's profiles less their own means, plus the copies' mean
+    and the seed's deviation, the same at every position (one mirror serves every position)."""
+    eps_t = np.asarray(eps_t, dtype=float)
+    eps_b = np.asarray(eps_b, dtype=float)
+    return (eps_t - eps_t.mean() + mean[0] + deviation[0],
+            eps_b - eps_b.mean() + mean[1] + deviation[1])
+
+
 def main():
     try:
         folder, header, netlist = fit.environment()
@@ -81,22 +129,57 @@ def main():
             band = spread / math.sqrt(2 * (len(units) - 1))
             fit.say(f"{name} unit sigma: model {100 * sigma:.4f} % (kit card); this sample's "
                     f"{len(units)} units {100 * spread:.4f} % +- {100 * band:.4f} %")
-        fit.say("residues: each seed keeps this sample's eps_t and eps_b, which carry its mirror "
-                "draw; mean eps_t - eps_b "
-                f"{100 * np.mean(path['eps_t'] - path['eps_b']):.4f} %")
 
-        # cards: this sample's units, units at their means, and one card a seed
+        # mirror spread from the copies, against this sample's mirror offset and the architecture
+        mirror = fit.mirror_run(folder, header, netlist)
+        mean, covariance = mirror_spread(mirror["eps_t"], mirror["eps_b"])
+        copies = mirror["copies"]
+        sd_t, sd_b = np.sqrt(np.diag(covariance))
+        sd_diff = math.sqrt(covariance[0, 0] + covariance[1, 1] - 2 * covariance[0, 1])
+        band = 1 / math.sqrt(2 * (copies - 1))
+        fit.say(f"mirror copies ({copies}): eps_t mean {100 * mean[0]:.4f} %, sigma {100 * sd_t:.4f} %; "
+                f"eps_b mean {100 * mean[1]:.4f} %, sigma {100 * sd_b:.4f} % (each sigma +- "
+                f"{100 * band:.0f} %); correlation {covariance[0, 1] / (sd_t * sd_b):.3f}; eps_t - eps_b "
+                f"mean {100 * (mean[0] - mean[1]):.4f} %, sigma {100 * sd_diff:.4f} %; foot offset "
+                f"sigma {np.std(mirror['foot_mv'], ddof=1):.3f} mV")
+        sample_t = float(np.mean(path["eps_t"]))
+        sample_b = float(np.mean(path["eps_b"]))
+        fit.say(f"this sample's mirror offset (path fit, mean over positions): eps_t {100 * sample_t:.4f} %, "
+                f"eps_b {100 * sample_b:.4f} %, eps_t - eps_b {100 * (sample_t - sample_b):.4f} %, "
+                f"{(sample_t - sample_b - mean[0] + mean[1]) / sd_diff:+.2f} copy sigmas from the copies' mean")
+        source, sink = architecture_eps()
+        fit.say(f"architecture's random eps (section 3 with DR9): eps_t sigma {100 * source[0]:.2f} .. "
+                f"{100 * source[1]:.2f} %, eps_b sigma {100 * sink[0]:.2f} .. {100 * sink[1]:.2f} %")
+
+        # cards: this sample as simulated; units at their means with the mirrors at the copies'
+        # mean; and one card a seed
         nominal = dict(params)
         nominal.update({f"r1_{k}": float(r1.mean()) for k in range(fit.UNITS1)})
         nominal.update({f"r2_{k}": float(r2.mean()) for k in range(fit.UNITS2)})
+        eps_t, eps_b = seed_residues(path["eps_t"], path["eps_b"], mean, (0.0, 0.0))
+        nominal.update({f"eps_t_{k}": float(eps_t[k]) for k in range(fit.UNITS1)})
+        nominal.update({f"eps_b_{k}": float(eps_b[k]) for k in range(fit.UNITS1)})
         cards = [fit.model_card("velt_sample", params), fit.model_card("velt_nominal", nominal)]
         for seed in SEEDS:
             draw = np.random.default_rng(seed)
             units1 = r1.mean() * (1 + sigma1 * draw.standard_normal(fit.UNITS1))
             units2 = r2.mean() * (1 + sigma2 * draw.standard_normal(fit.UNITS2))
+
+            # draw the mirrors: the sample's eps profiles keep their shape over the positions
+            # (the trees' drops and the selected unit's deviation, systematic), their mean (the
+            # sample's one mirror draw) is replaced by the copies' mean, and each seed adds one
+            # deviation for the source and one for the sink, the same at every position, from
+            # the copies' joint spread: the sample covariance of (eps_t, eps_b), since both
+            # mirror the same sense device and carry the same amplifier offset, and the
+            # covariance gives the spread of eps_t - eps_b (the net current into the string) as
+            # the copies show it
+            eps_t, eps_b = seed_residues(path["eps_t"], path["eps_b"], mean,
+                                         mirror_draw(draw, covariance))
             seeded = dict(nominal)
             seeded.update({f"r1_{k}": float(units1[k]) for k in range(fit.UNITS1)})
             seeded.update({f"r2_{k}": float(units2[k]) for k in range(fit.UNITS2)})
+            seeded.update({f"eps_t_{k}": float(eps_t[k]) for k in range(fit.UNITS1)})
+            seeded.update({f"eps_b_{k}": float(eps_b[k]) for k in range(fit.UNITS1)})
             cards.append(fit.model_card(f"velt_seed{seed}", seeded))
         fit.say(f"model: codes 0..1023, {len(cards)} instances")
         _, volts = fit.model_deck(folder, "model_inl", cards)
@@ -122,7 +205,7 @@ def main():
 
     nominal_inl = [row[2] for row in rows]
     fit.say(f"INL, this sample's units: worst {inl.worst(sample_inl):.6f} LSB")
-    fit.say(f"INL, units at their means: worst {inl.worst(nominal_inl):.6f} LSB")
+    fit.say(f"INL, units at their means, mirrors at the copies' mean: worst {inl.worst(nominal_inl):.6f} LSB")
     fit.say(f"INL over {len(worst)} seeds: median {inl.percentile(worst.values(), 50):.6f}, "
             f"largest {max(worst.values()):.6f} LSB")
     print(f"inl_p99_lsb = {inl.percentile(worst.values(), 99):.6f}")

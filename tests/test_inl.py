@@ -1,6 +1,16 @@
+import math
+import pathlib
+import sys
+
+import numpy as np
 import pytest
 
 import inl
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "model"))
+
+import fit
+import inl_bench
 
 LSB = 2.0 / 1024
 
@@ -99,3 +109,66 @@ def test_falling_sweep_fails():
 def test_no_seeds_fails():
     with pytest.raises(inl.InlError):
         inl.statistics(line(), {})
+
+
+def copies_with(sigma_t, sigma_b, rho, copies, seed):
+    draw = np.random.default_rng(seed)
+    covariance = np.array([[sigma_t ** 2, rho * sigma_t * sigma_b],
+                           [rho * sigma_t * sigma_b, sigma_b ** 2]])
+    values = np.linalg.cholesky(covariance) @ draw.standard_normal((2, copies))
+    return 0.01 + values[0], 0.004 + values[1]
+
+
+@pytest.mark.parametrize("copies", [fit.MIRROR_COPIES, 400])
+def test_mirror_spread_returns_a_known_spread_within_its_band(copies):
+    eps_t, eps_b = copies_with(0.015, 0.01, 0.3, copies, seed=11)
+    mean, covariance = inl_bench.mirror_spread(eps_t, eps_b)
+    band = 3 / math.sqrt(2 * (copies - 1))
+    assert math.sqrt(covariance[0, 0]) == pytest.approx(0.015, rel=band)
+    assert math.sqrt(covariance[1, 1]) == pytest.approx(0.01, rel=band)
+    assert mean[0] == pytest.approx(0.01, abs=3 * 0.015 / math.sqrt(copies))
+    assert mean[1] == pytest.approx(0.004, abs=3 * 0.01 / math.sqrt(copies))
+    rho = covariance[0, 1] / math.sqrt(covariance[0, 0] * covariance[1, 1])
+    assert rho == pytest.approx(0.3, abs=3 * (1 - 0.3 ** 2) / math.sqrt(copies - 1))
+
+
+def test_seed_draws_follow_the_copies_spread():
+    covariance = np.array([[0.015 ** 2, 0.3 * 0.015 * 0.01], [0.3 * 0.015 * 0.01, 0.01 ** 2]])
+    draws = np.array([inl_bench.mirror_draw(np.random.default_rng(seed), covariance)
+                      for seed in inl_bench.SEEDS])
+    seeds = len(draws)
+    band = 3 / math.sqrt(2 * (seeds - 1))
+    assert draws[:, 0].std(ddof=1) == pytest.approx(0.015, rel=band)
+    assert draws[:, 1].std(ddof=1) == pytest.approx(0.01, rel=band)
+    assert abs(draws[:, 0].mean()) < 3 * 0.015 / math.sqrt(seeds)
+    assert abs(draws[:, 1].mean()) < 3 * 0.01 / math.sqrt(seeds)
+    assert np.corrcoef(draws.T)[0, 1] == pytest.approx(0.3, abs=3 * (1 - 0.3 ** 2) / math.sqrt(seeds - 1))
+
+    # fixed seeds: the same draw again
+    again = inl_bench.mirror_draw(np.random.default_rng(1), covariance)
+    assert np.array_equal(again, draws[0])
+
+
+def test_seed_residues_keep_the_profile_and_take_the_copies_mean():
+    eps_t = 0.02 + 0.003 * np.sin(np.arange(64) / 5)
+    eps_b = 0.015 - 0.002 * np.cos(np.arange(64) / 3)
+    seeded_t, seeded_b = inl_bench.seed_residues(eps_t, eps_b, (0.008, 0.004), (0.001, -0.002))
+    assert np.allclose(seeded_t - seeded_t.mean(), eps_t - eps_t.mean(), atol=1e-15)
+    assert np.allclose(seeded_b - seeded_b.mean(), eps_b - eps_b.mean(), atol=1e-15)
+    assert seeded_t.mean() == pytest.approx(0.009, abs=1e-15)
+    assert seeded_b.mean() == pytest.approx(0.002, abs=1e-15)
+
+
+@pytest.mark.parametrize("damage", ["same", "one_line", "few", "nan"])
+def test_undecided_mirror_spread_fails(damage):
+    eps_t, eps_b = copies_with(0.015, 0.01, 0.3, fit.MIRROR_COPIES, seed=4)
+    if damage == "same":
+        eps_t, eps_b = np.full(12, 0.01), np.full(12, 0.004)
+    elif damage == "one_line":
+        eps_b = 0.5 * eps_t
+    elif damage == "few":
+        eps_t, eps_b = eps_t[:2], eps_b[:2]
+    else:
+        eps_t[5] = float("nan")
+    with pytest.raises(fit.FitError):
+        inl_bench.mirror_spread(eps_t, eps_b)

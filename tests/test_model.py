@@ -123,3 +123,62 @@ def test_path_derivation_needs_every_carry_code():
     short = {name: values[:-2] for name, values in table.items()}
     with pytest.raises(fit.FitError):
         fit.derive_path(short)
+
+
+def mirror_table(copies=fit.MIRROR_COPIES, seed=5):
+    """A mirror deck's table from known eps and foot offsets, and those eps."""
+    draw = np.random.default_rng(seed)
+    eps_t = 0.01 + 0.015 * draw.standard_normal(copies)
+    eps_b = 0.005 + 0.01 * draw.standard_normal(copies)
+    foot = 0.5 + 0.003 * draw.standard_normal(copies)
+    irep = (2.5 - foot) / (1024 * 4000.0)
+    iref = irep * 2.0 / (2.5 - foot)
+    table = {"copy": np.arange(1, copies + 1, dtype=float), "irep": irep,
+             "isrc": iref * (1 - eps_t), "isnk": iref * (1 - eps_b), "foot": foot,
+             "nr": np.full(copies, 2.6e-6 * 33e3)}
+    return table, eps_t, eps_b
+
+
+def write_table(path, table):
+    names = list(table)
+    lines = [" " + " ".join(names)]
+    for k in range(len(table[names[0]])):
+        lines.append(" " + " ".join(f"{table[name][k]:.15e}" for name in names))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_mirror_derivation_recovers_known_eps(tmp_path):
+    table, eps_t, eps_b = mirror_table()
+    write_table(tmp_path / "mirror.dat", table)
+    mirror = fit.derive_mirror(fit.read_table(tmp_path / "mirror.dat"))
+    assert np.max(np.abs(mirror["eps_t"] - eps_t)) < 1e-12
+    assert np.max(np.abs(mirror["eps_b"] - eps_b)) < 1e-12
+    assert mirror["copies"] == fit.MIRROR_COPIES
+
+
+def test_mirror_output_missing_fails(tmp_path):
+    with pytest.raises(fit.FitError):
+        fit.derive_mirror(fit.read_table(tmp_path / "mirror.dat"))
+
+
+def test_mirror_output_garbled_fails(tmp_path):
+    table, *_ = mirror_table()
+    write_table(tmp_path / "mirror.dat", table)
+    lines = (tmp_path / "mirror.dat").read_text().splitlines()
+    lines[4] = lines[4].replace("e-07", "x-07", 1)
+    (tmp_path / "mirror.dat").write_text("\n".join(lines) + "\n")
+    with pytest.raises(fit.FitError):
+        fit.read_table(tmp_path / "mirror.dat")
+
+
+@pytest.mark.parametrize("damage", ["column", "copies", "dead"])
+def test_mirror_output_incomplete_or_dead_fails(damage):
+    table, *_ = mirror_table()
+    if damage == "column":
+        del table["isnk"]
+    elif damage == "copies":
+        table = {name: values[:-1] for name, values in table.items()}
+    else:
+        table["nr"][3] = 0.0
+    with pytest.raises(fit.FitError):
+        fit.derive_mirror(table)
