@@ -337,7 +337,7 @@ def derive_mirror(table, copies=MIRROR_COPIES):
     if copy.tolist() != list(range(1, copies + 1)):
         raise FitError(f"mirror: rows are copies {copy.tolist()}, expected 1..{copies}")
 
-    # running checks of each copy, as the path's
+    # check each copy's bias current and foot, as the path's running checks do
     ibias_ua = table["nr"] / 33e3 * 1e6
     foot_pct = 100 * (table["foot"] - REF_LOW) / (REF_HIGH - REF_LOW)
     alive = (ibias_ua > 1.25) & (ibias_ua < 5) & (np.abs(foot_pct) < 5)

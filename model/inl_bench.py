@@ -130,7 +130,8 @@ def main():
             fit.say(f"{name} unit sigma: model {100 * sigma:.4f} % (kit card); this sample's "
                     f"{len(units)} units {100 * spread:.4f} % +- {100 * band:.4f} %")
 
-        # mirror spread from the copies, against this sample's mirror offset and the architecture
+        # estimate the mirror spread from the copies; set it against this sample's mirror
+        # offset and the architecture's estimate
         mirror = fit.mirror_run(folder, header, netlist)
         mean, covariance = mirror_spread(mirror["eps_t"], mirror["eps_b"])
         copies = mirror["copies"]

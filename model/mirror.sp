@@ -1,6 +1,12 @@
 * velt mirror block run for the model: 12 independent copies of the compensation current source
 .include ../spice/compout.spice
 
+* One run is one mismatch sample; the kit draws its mismatch per instance, so 12 copies in one
+* deck give 12 draws of the mirrors. 12: the copies' sigma of eps known to +-21 %
+* (1/sqrt(2 (12 - 1))), and the .op of all of them in 36 to 58 s a run (inl bench at typ,
+* fast_cold and slow_hot, 2026-12-25), by dynamic gmin stepping. The inl bench runs this deck;
+* the model-match bench does not.
+
 * The core is drawn, and the netlist holds its extraction, flat: the mirror outputs come from the
 * compout schematic, whose devices have the drawn devices' W and L (20u/4u and 10u/2u PMOS,
 * 20u/10u and 10u/2u NMOS), which is all that the kit's mismatch depends on. Each device of each
@@ -88,7 +94,7 @@ option numdgt=15
 option reltol=1e-7 abstol=1e-15 vntol=1e-9
 op
 
-* one row a copy: replica, source and sink currents, the foot and the bias master node
+* write one row a copy: replica, source and sink currents, the foot and the bias master node
 let copy = vector(12) + 1
 setscale copy
 let irep = vector(12)
