@@ -248,3 +248,26 @@ below are those whose record survives, and each names where it was seen and in w
 - Fix: the model decks step the code by a quarter code and drop the first point of each code; the
   other points must agree to 1 nV, or the run fails. The model then gives the block run's dac
   voltage to 0.2 uV at all 128 carry codes.
+
+## F16: the INL bench's 200 seeds all kept the one sample's mirror draw
+
+- What failed: the row inl asks for the 99th percentile of 200 model seeds, and each seed drew the
+  string units from the kit's rppd card but kept the eps_t and eps_b of the path fit, which carry
+  that sample's single mirror and amplifier-offset draw. The percentile then followed the sample's
+  own mirror offset: eps_t - eps_b of the path fit was 0.21 % on typ sample 1 and 2.05 % on typ
+  sample 2, while twelve copies of the compensation source spread it by 1.9 to 2.0 % sigma
+  (`signoff sim signoff/velt.toml inl --corner typ --samples 2`, 2026-12-25).
+- Cause: one run is one mismatch sample, so the path's block run shows one mirror; the spread of
+  the mirrors was in no block run.
+- Fix: the inl bench runs a mirror deck of 12 independent copies of comp, bias and compout (the
+  compout schematic, with the drawn devices' W and L), with vh and vl held at code 512, and reads
+  each copy's eps_t and eps_b against its own replica current with the foot referred to vrefl.
+  Each seed keeps the sample's eps profiles over the positions, with their mean replaced by the
+  copies' mean, and adds one source and one sink deviation drawn from the copies' covariance.
+  The copies gave eps_t sigma 1.50 to 2.59 %, eps_b sigma 0.96 to 1.24 %, and eps_t - eps_b sigma
+  1.67 to 2.27 % over typ, fast_cold and slow_hot (two samples each), against the architecture's
+  1.27 to 2.12 % and 0.68 to 1.13 % (Accuracy, with DR9). inl_p99_lsb, samples 1 and 2, before
+  (commit c89d947) and after: typ 0.361, 0.415 and 0.417, 0.395; fast_cold 0.352, 0.419 and
+  0.411, 0.383; slow_hot 0.365, 0.409 and 0.428, 0.407 LSB (`signoff sim signoff/velt.toml inl
+  --corner CORNER --samples 2`, 2026-12-25). The planted fault comp_copy_width still fails the row
+  (typ on a patched copy: 2.464 and 2.424 LSB).
