@@ -24,36 +24,26 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=15
 
-* fast mode, then quiet mode: loop gain and output noise at out. The plots come as op1 ac1
-* (fast), op2 noise2 noise3 (fast noise), op3 ac3, op4 noise4 noise5; each operating point line
-* names its mode line, so that another order fails
-foreach m 1 0
-  alterparam mode = $m
-  reset
-  ac dec 10 1k 100meg
-  let gain_db = db(-v(out)/v(fb))
-  let phase_deg = 180/pi*cph(-v(out)/v(fb))
-  noise v(out) vinject dec 5 10 1meg
-end
+* loop gain and output noise at out, in the mode of .param mode (the block run sets it, and
+* adds the start-up deck's nodesets where an operating point from scratch failed its checks).
+* The plots come as op1 ac1, then op2 noise2 noise3.
+ac dec 10 1k 100meg
+let gain_db = db(-v(out)/v(fb))
+let phase_deg = 180/pi*cph(-v(out)/v(fb))
+noise v(out) vinject dec 5 10 1meg
 
-* running checks and offset on each operating point of ac
-foreach n 1 3
-  setplot op$n
-  let ibias_ua = v(xdut.xbias.nr)/33e3*1e6
-  let foot_pct = 100*(v(xdut.xcomp.foot) - v(vrefl))/(v(vrefh) - v(vrefl))
-  let vos_mv = 1000*(v(out) - v(xdut.dac))
-  let fast_v = v(fast)
-  echo "buffer_op $&fast_v $&ibias_ua $&foot_pct $&vos_mv"
-end
+* running checks and offset on the operating point of ac
+setplot op1
+let ibias_ua = v(xdut.xbias.nr)/33e3*1e6
+let foot_pct = 100*(v(xdut.xcomp.foot) - v(vrefl))/(v(vrefh) - v(vrefl))
+let vos_mv = 1000*(v(out) - v(xdut.dac))
+let fast_v = v(fast)
+echo "buffer_op $&fast_v $&ibias_ua $&foot_pct $&vos_mv"
 
-* loop gains and spectra
+* loop gain and spectrum
 setplot ac1
-wrdata buffer_ac_1.dat gain_db phase_deg
-setplot ac3
-wrdata buffer_ac_0.dat gain_db phase_deg
+wrdata buffer_ac.dat gain_db phase_deg
 setplot noise2
-wrdata buffer_noise_1.dat onoise_spectrum
-setplot noise4
-wrdata buffer_noise_0.dat onoise_spectrum
+wrdata buffer_noise.dat onoise_spectrum
 .endc
 .end

@@ -365,6 +365,90 @@ def mirror_run(folder, header, netlist):
     return mirror
 
 
+# ---- the buffer's decks ----------------------------------------------------------------------
+
+BUFFER_PARAM = ".param code=512 mode=1\n"
+
+
+def mode_deck(source, target, header, netlist, mode, extra=""):
+    """A buffer deck in the run folder with its mode set, and extra lines after the parameter."""
+    deck = bench_deck(source, target, header, netlist)
+    text = deck.read_text()
+    if text.count(BUFFER_PARAM) != 1:
+        raise FitError(f"{source.name}: expected one line {BUFFER_PARAM.strip()!r}")
+    deck.write_text(text.replace(BUFFER_PARAM, f".param code=512 mode={mode}\n{extra}"))
+    return deck
+
+
+def buffer_mode(folder, header, netlist, mode, nodesets=None):
+    """Loop gain and noise in one mode; the log and the tables buffer_ac_MODE, buffer_noise_MODE."""
+    extra = f".include {nodesets}\n" if nodesets else ""
+    name = f"buffer_{mode}_started.sp" if nodesets else f"buffer_{mode}.sp"
+    deck = mode_deck(MODEL / "buffer.sp", folder / name, header, netlist, mode, extra)
+    for name in ("buffer_ac.dat", "buffer_noise.dat"):
+        (folder / name).unlink(missing_ok=True)
+    log = ngspice(deck, folder, ["buffer_ac.dat", "buffer_noise.dat"])
+    for kind in ("ac", "noise"):
+        (folder / f"buffer_{kind}.dat").rename(folder / f"buffer_{kind}_{mode}.dat")
+    return log
+
+
+def operating_point(log):
+    """ibias_ua, foot_pct and vos_mv of a buffer deck's one operating point line."""
+    lines = [line.split() for line in log.splitlines() if line.split()[:1] == ["buffer_op"]]
+    if len(lines) != 1 or len(lines[0]) != 5:
+        raise FitError("buffer: expected one operating point line of four numbers")
+    try:
+        return [float(value) for value in lines[0][2:]]
+    except ValueError:
+        raise FitError(f"buffer: garbled line {' '.join(lines[0])!r}")
+
+
+def start_state(folder, header, netlist, mode):
+    """Nodesets from the end of a supply-ramp start-up: every node down to the blocks' own."""
+    deck = mode_deck(MODEL / "buffer_start.sp", folder / f"buffer_start_{mode}.sp", header,
+                     netlist, mode)
+    state = folder / "buffer_start.ic"
+    state.unlink(missing_ok=True)
+    log = ngspice(deck, folder, [state.name])
+    found = [line.split() for line in log.splitlines() if line.split()[:1] == ["buffer_start"]]
+    if len(found) != 1 or len(found[0]) != 3:
+        raise FitError("buffer start-up: no end-state line")
+    ibias_ua, out_mv = float(found[0][1]), float(found[0][2])
+    say(f"buffer start-up, mode {mode}: ibias_ua {ibias_ua:.4f} out_mv {out_mv:.4f}")
+    if not 1.25 < ibias_ua < 5:
+        raise FitError("buffer start-up: master current out of its window")
+
+    # keep nodes of the top and of velt_path's blocks; the strings' inner nodes add run time only
+    nodesets = []
+    for line in state.read_text().splitlines():
+        match = re.match(r"^\.ic v\(([^)]+)\) = (\S+)$", line)
+        if match and match.group(1).count(".") <= 2:
+            nodesets.append(f".nodeset v({match.group(1)}) = {match.group(2)}")
+    if not nodesets:
+        raise FitError(f"{state.name}: no node voltages")
+    target = folder / f"buffer_nodeset_{mode}.inc"
+    target.write_text("\n".join(nodesets) + "\n")
+    return target
+
+
+def buffer_runs(folder, header, netlist):
+    """Both modes; a mode whose operating point fails its checks is solved again from the
+    state of a supply-ramp start-up, which the circuit reaches from zero (F17)."""
+    logs = []
+    for mode in (1, 0):
+        log = buffer_mode(folder, header, netlist, mode)
+        ibias_ua, foot_pct, vos_mv = operating_point(log)
+        if not (1.25 < ibias_ua < 5 and abs(foot_pct) < 5 and abs(vos_mv) < 50):
+            say(f"buffer mode {mode}: operating point from scratch off the working state "
+                f"(ibias_ua {ibias_ua:.4f} foot_pct {foot_pct:.4f} vos_mv {vos_mv:.4f}); "
+                "solving again from a supply-ramp start-up")
+            nodesets = start_state(folder, header, netlist, mode)
+            log = buffer_mode(folder, header, netlist, mode, nodesets)
+        logs.append(log)
+    return "\n".join(logs)
+
+
 # ---- block runs and the model card ----------------------------------------------------------
 
 def block_runs(folder, header, netlist):
@@ -378,10 +462,8 @@ def block_runs(folder, header, netlist):
     path["config"] = read_table(folder / "path_config.dat")
     path["out_mv"] = out_mv
 
-    deck = bench_deck(MODEL / "buffer.sp", folder / "buffer.sp", header, netlist)
     say("block run: buffer at code 512, both modes")
-    log = ngspice(deck, folder, [f"buffer_{kind}_{mode}.dat" for kind in ("ac", "noise")
-                                 for mode in (0, 1)])
+    log = buffer_runs(folder, header, netlist)
     buffer = derive_buffer(folder, log)
 
     params = {f"r1_{k}": float(path["r1"][k]) for k in range(UNITS1)}

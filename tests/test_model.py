@@ -182,3 +182,30 @@ def test_mirror_output_incomplete_or_dead_fails(damage):
         table["nr"][3] = 0.0
     with pytest.raises(fit.FitError):
         fit.derive_mirror(table)
+
+
+def test_operating_point_line_is_read():
+    log = "noise\nbuffer_op 3.3 2.5 -0.1 872.683\nend\n"
+    assert fit.operating_point(log) == [2.5, -0.1, 872.683]
+
+
+def test_operating_point_missing_twice_or_garbled_fails():
+    for log in ("no line\n", "buffer_op 3.3 2.5 -0.1 1\nbuffer_op 3.3 2.5 -0.1 1\n",
+                "buffer_op 3.3 2.5 -0.1\n", "buffer_op 3.3 2.5 nan? 1\n"):
+        with pytest.raises(fit.FitError):
+            fit.operating_point(log)
+
+
+def test_mode_deck_sets_the_mode_and_adds_lines(tmp_path):
+    source = tmp_path / "deck.sp"
+    source.write_text("* title\n.param code=512 mode=1\n.end\n")
+    header, netlist = tmp_path / "h.spice", tmp_path / "n.spice"
+    header.write_text("")
+    netlist.write_text("")
+    deck = fit.mode_deck(source, tmp_path / "out.sp", header, netlist, 0, ".include x.inc\n")
+    lines = deck.read_text().splitlines()
+    assert ".param code=512 mode=0" in lines
+    assert lines[lines.index(".param code=512 mode=0") + 1] == ".include x.inc"
+    source.write_text("* title\n.param code=512\n.end\n")
+    with pytest.raises(fit.FitError):
+        fit.mode_deck(source, tmp_path / "out.sp", header, netlist, 0)

@@ -271,3 +271,19 @@ below are those whose record survives, and each names where it was seen and in w
   0.411, 0.383; slow_hot 0.365, 0.409 and 0.428, 0.407 LSB (`signoff sim signoff/velt.toml inl
   --corner CORNER --samples 2`, 2026-12-25). The planted fault comp_copy_width still fails the row
   (typ on a patched copy: 2.464 and 2.424 LSB).
+
+## F17: the model's buffer run solved a false operating point at fast_cold
+
+- What failed: the model-match bench at fast_cold stopped on sample 3 of 3: the buffer deck's
+  operating point at code 512 put out 873 mV above dac in fast mode and 1.5 V above it in quiet
+  mode, with the output device's gate at vdd and the sink nearly off, and the running checks
+  held the figure back (`signoff sim signoff/velt.toml modelmatch --corner fast_cold --samples 3`,
+  2026-12-25). Nodesets of out and of the buffer's and bias block's nodes still led to that state.
+- Cause: a second DC solution that the circuit does not reach from zero. A supply-ramp transient
+  of the same sample and deck (vdd first, then the references, 40 us) ends with out - dac =
+  -3.30 mV, and an operating point started from the nodesets of its end state gives -3.28 mV.
+- Fix: the buffer deck runs one mode at a time. Where a mode's operating point from scratch fails
+  its checks, model/buffer_start.sp powers the path up from zero (60 us; in quiet mode a 25 us
+  start still left the operating point in a gmin ramp) and the deck is solved again from the
+  nodesets of every node of the top and of velt_path's blocks at its end. The nodesets cost about
+  50 s a mode, so a run takes them only where the first solution failed.
