@@ -287,3 +287,22 @@ below are those whose record survives, and each names where it was seen and in w
   start still left the operating point in a gmin ramp) and the deck is solved again from the
   nodesets of every node of the top and of velt_path's blocks at its end. The nodesets cost about
   50 s a mode, so a run takes them only where the first solution failed.
+
+## F18: after a falling step, a reset leaves vcap far from code 0 for tens of microseconds
+
+- What failed: the function bench's reset case (rst_n low 2.7 us after the code edge, the code
+  still on the pins, vcap read against code 0 in quiet mode 35.8 us later) missed the row's
+  +-5 LSB at six of 16 runs: 255.663 LSB at slow_cold code 0, 72.150 at slow_hot code 0, 67.033
+  at slow_cold code 341, 17.335 at typ code 0, 5.211 at slow_cold code 682 and 4.474 at slow_hot
+  code 341 (clean-clone CI run of 2b08fea, 2026-12-25). Every run whose edge before the reset
+  rose met it (1.53 to 3.52 LSB), and at typ code 1023 the reset read 1.65 LSB in the
+  bench's first runs (`signoff sim signoff/velt.toml function --corner typ --at code=1023`).
+- Cause, from the pattern and the circuit, not yet proven by a probe: the reset also clears mode
+  to quiet, and the quiet capacitor's output plate is held while out by a follower of out through
+  200 kohm (about 10 us with the plate's capacitance). After a large falling step the plate still
+  sits near the old level when the capacitor is switched back in, and the slow quiet loop removes
+  the charge error over tens of microseconds. The mode-change row's mid-step cases edge the mode
+  during a step and are met, so the timing after the step's end matters.
+- Fix: none yet. The row stands on signoff/pending with its figures (one attempt). Next: probe
+  the plate voltages at the reset, then shorten the plate's tracking or keep the fast current on
+  until the plate has caught up.
