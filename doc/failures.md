@@ -292,10 +292,10 @@ below are those whose record survives, and each names where it was seen and in w
 
 - What failed: the function bench's reset case (rst_n low 2.7 us after the code edge, the code
   still on the pins, vcap read against code 0 in quiet mode 35.8 us later) missed the row's
-  +-5 LSB at six of 16 runs: 255.663 LSB at slow_cold code 0, 72.150 at slow_hot code 0, 67.033
-  at slow_cold code 341, 17.335 at typ code 0, 5.211 at slow_cold code 682 and 4.474 at slow_hot
-  code 341 (clean-clone CI run of 831c329, 2026-12-25). Every run whose edge before the reset
-  rose met it (1.53 to 3.52 LSB), and at typ code 1023 the reset read 1.65 LSB in the
+  +-5 LSB at five of 16 runs: 255.663 LSB at slow_cold code 0, 72.150 at slow_hot code 0, 67.033
+  at slow_cold code 341, 17.335 at typ code 0 and 5.211 at slow_cold code 682 (4.474 at slow_hot
+  code 341; clean-clone CI run of 831c329, 2026-12-25). The runs at code 1023, after a rising
+  full-scale edge, read 1.53 to 2.05 LSB, and at typ code 1023 the reset read 1.65 LSB in the
   bench's first runs (`signoff sim signoff/velt.toml function --corner typ --at code=1023`).
 - Cause, from the pattern and the circuit, not yet proven by a probe: the reset also clears mode
   to quiet, and the quiet capacitor's output plate is held while out by a follower of out through
