@@ -40,9 +40,9 @@ analog macro with its eleven level shifters. Its pins:
 | rst_n | input | vddd | clears the latch to code 0 and quiet mode while low, whatever ld does |
 | out | output | 0.5 to 2.5 V | buffer output; drives 10 to 50 pF through 1 kohm |
 
-The datasheet (`doc/datasheet.md`, written by `make datasheet` from the last whole sign-off run)
-gives the operating conditions, the power-up order, every row with its view and run, offset and
-gain error, and the main curves.
+`make datasheet` writes the datasheet (`doc/datasheet.md`) from the last whole sign-off run: the
+operating conditions, the power-up order, every row with its view and run, offset and gain
+error, and the main curves.
 
 ## Results
 
