@@ -50,10 +50,21 @@ def write_inl(folder, codes=1024):
     (folder / "inl_seeds.csv").write_text("\n".join(seeds) + "\n")
 
 
+def write_powerup(folder, temp, up_peaks, refs_first_peak):
+    """The power-up bench's log lines that the datasheet reads."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.log").write_text(
+        f"Doing analysis at TEMP = {temp:.6f} and TNOM = 27.000000\n"
+        f"up_iref_peak_ma = {up_peaks[0]}\nup_err_lsb = 0.1\n"
+        f"refsfirst_iref_peak_ma = {refs_first_peak}\nup_iref_peak_ma = {up_peaks[1]}\n")
+
+
 def make_run(tmp_path, inl=False):
     """The hand-made case with its regular traces typed out; inl adds the model's run."""
     run = tmp_path / "run"
     shutil.copytree(CASE / "run", run)
+    write_powerup(run / "spec" / "powerup" / "typ", 27, [0.05, 0.07], 6.0)
+    write_powerup(run / "spec" / "powerup" / "slow_cold", -40, [0.09, 0.02], 6.5)
     write_carry(run / "spec" / "carrydnl" / "typ_sample_1", 512, 0.2)
     write_carry(run / "spec" / "carrydnl" / "slow_cold_sample_1", 256, -0.3)
     write_step(run / "spec" / "step" / "typ", 0.1e-6)
