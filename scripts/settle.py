@@ -77,18 +77,35 @@ def edge_time(times, values, share=0.01):
     raise TraceError("the edge trace never crosses its 1 % level")
 
 
-def settling_time(times, values, t0, band, final_time=None, hold_share=0.2):
+def settling_time(times, values, t0, band, final_time=None, flat=2e-6, flat_band=None, final=None):
     """Time from t0 until the trace last leaves final +- band.
 
-    The final value is the trace's value at final_time (default: its last point). A trace
-    that has not stayed in the band for the last hold_share of the record after t0 has not
-    settled and raises."""
+    The final value is the trace's value at final_time (default: its last point), and counts
+    only if the trace stays within flat_band (default band / 4) of it over the flat seconds
+    before final_time; a tail that still drifts raises. A final value given from the final
+    state's operating point is taken as it is, and the trace must then be inside the band for
+    the flat seconds before final_time."""
     if band <= 0:
         raise TraceError("band must be positive")
+    if flat <= 0:
+        raise TraceError("the flat tail must be positive")
+    if flat_band is None:
+        flat_band = band / 4
     end = times[-1] if final_time is None else final_time
     if not times[0] <= t0 < end:
         raise TraceError(f"t0 {t0:g} s lies outside the record")
-    final = value_at(times, values, end)
+    if end - flat < t0:
+        raise TraceError(f"the record ends {end - t0:g} s after t0, shorter than its {flat:g} s flat tail")
+
+    # check the tail against the record's own end
+    if final is None:
+        final = value_at(times, values, end)
+        tail = [value_at(times, values, end - flat)]
+        tail += [v for t, v in zip(times, values) if end - flat < t <= end]
+        drift = max(abs(v - final) for v in tail)
+        if drift > flat_band:
+            raise TraceError(f"tail still drifts: {drift * 1e3:.4g} mV from the final value within "
+                             f"the last {flat * 1e6:g} us, over {flat_band * 1e3:.4g} mV")
 
     left = t0
     for index in range(1, len(times)):
@@ -103,9 +120,27 @@ def settling_time(times, values, t0, band, final_time=None, hold_share=0.2):
             share = before / (before - after)
             left = max(left, times[index - 1] + share * (times[index] - times[index - 1]))
 
-    if left > end - hold_share * (end - t0):
+    if left > end - flat:
         raise TraceError(f"never settles: still outside +-{band:g} at {left:g} s")
     return left - t0
+
+
+def read_final(path):
+    """A final value in volts, the one number in a file the deck wrote from an operating point."""
+    try:
+        with open(path) as handle:
+            fields = handle.read().split()
+    except OSError as error:
+        raise TraceError(f"{path}: {error.strerror}")
+    if len(fields) != 1:
+        raise TraceError(f"{path}: expected one number, got {len(fields)} fields")
+    try:
+        value = float(fields[0])
+    except ValueError:
+        raise TraceError(f"{path}: not a number: {fields[0]!r}")
+    if not math.isfinite(value):
+        raise TraceError(f"{path}: value is not finite")
+    return value
 
 
 def main(argv=None):
@@ -116,24 +151,37 @@ def main(argv=None):
                        help="take the edge time from the file's second vector (the source that steps)")
     parser.add_argument("--band", type=float, required=True, help="half width of the band, V")
     parser.add_argument("--final-time", type=float, help="time of the final value, s (default: last point)")
+    parser.add_argument("--flat", type=float, default=2e-6,
+                        help="length of the tail that must stay flat before the final time, s")
+    parser.add_argument("--flat-band", type=float,
+                        help="how far the flat tail may stray from the final value, V (default band / 4)")
+    parser.add_argument("--final-from", action="append", default=[],
+                        help="file holding the final value from the final operating point, once per trace")
     parser.add_argument("--name", default="settle_us", help="figure name")
     parser.add_argument("files", nargs="+", help="wrdata files, relative to $SIGNOFF_DIR")
     args = parser.parse_args(argv)
+    if args.final_from and len(args.final_from) != len(args.files):
+        parser.error("give --final-from once for each trace")
 
     failed = False
-    for name in args.files:
+    for number, name in enumerate(args.files):
         try:
             times, values = read_trace(run_path(name))
             t0 = args.t0
             if args.edge:
                 t0 = edge_time(*read_trace(run_path(name), column=3))
                 print(f"settle: {name}: edge at {t0 * 1e6:.6f} us")
-            seconds = settling_time(times, values, t0, args.band, args.final_time)
+            final = None
+            if args.final_from:
+                final = read_final(run_path(args.final_from[number]))
+                print(f"settle: {name}: final value {final:.9f} V from {args.final_from[number]}")
+            seconds = settling_time(times, values, t0, args.band, args.final_time, args.flat,
+                                    args.flat_band, final)
         except TraceError as error:
             print(f"settle: error: {name}: {error}", file=sys.stderr)
             failed = True
             continue
-        print(f"settle: {name}: {len(times)} points")
+        print(f"settle: {name}: {len(times)} points, tail flat over the last {args.flat * 1e6:g} us")
         print(f"{args.name} = {seconds * 1e6:.6f}")
     return 2 if failed else 0
 
