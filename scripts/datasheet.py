@@ -46,6 +46,7 @@ ROWS = {
     "carry_dnl": ("DNL at the 63 carry codes, with mismatch", PATH),
     "inl": ("INL, 99th percentile of 200 model seeds", MODEL),
     "model_dnl_match": ("Carry DNL, model against transistors", MODELMATCH),
+    "model_midcode_match": ("INL at the 64 mid-segment codes, model against transistors", MODELMATCH),
     "noise_100k": ("Output noise density at 100 kHz, quiet mode", PATH),
     "step_settle": ("Settling of the full-scale step, fast mode, 50 pF", MACRO),
     "phase_margin": ("Buffer phase margin", PATH),
@@ -258,14 +259,28 @@ def offset_gain(error_zero, error_full):
     return error_zero, error_zero * LSB_V * 1e3, gain, gain * LSB_V * 1e3
 
 
-def one_value(records, row, corner, code, corners):
+def worst_value(values, low=None, high=None):
+    """The value nearest its limits: least margin to low or high, whichever the row has."""
+    if low is None and high is None:
+        raise DatasheetError("a worst value needs a limit")
+    if not values:
+        raise DatasheetError("a worst value needs at least one value")
+
+    def margin(value):
+        return min(m for m in (None if low is None else value - low,
+                               None if high is None else high - value) if m is not None)
+    return min(values, key=margin)
+
+
+def row_value(records, spec, corner, code, corners):
+    """The row's value at one corner and code; several values there (a bench that reads the code
+    twice a run) are judged by their worst."""
+    row = spec["name"]
     found = [value for c, params, value in values_of(records, row, corners)
              if c == corner and params.get("code") == str(code)]
     if not found:
         raise Missing(row, f"values.csv has no {row} at {corner} code={code}")
-    if len(found) > 1:
-        raise DatasheetError(f"values.csv has {len(found)} values of {row} at {corner} code={code}")
-    return found[0]
+    return worst_value(found, spec.get("min"), spec.get("max"))
 
 
 def powerup_peaks(run, corners):
@@ -591,19 +606,22 @@ def build_into(args, run, final, out, allowed, rows, corners, corner_list, typ, 
         return least
 
     def transfer_plot():
+        specs = {spec["name"]: spec for spec in rows}
         typical = [(int(p["code"]), v) for c, p, v in values_of(records, "transfer_error", corners) if c == typ]
         if not typical:
             raise Missing("transfer_error", "values.csv has no transfer_error figure at the typical corner")
         function = {}
         for corner, params, value in values_of(records, "function", corners):
-            function.setdefault(corner, []).append((int(params["code"]), value))
+            function.setdefault(corner, set()).add(int(params["code"]))
+        function = {corner: [(code, row_value(records, specs["function"], corner, code, corners))
+                             for code in sorted(codes)] for corner, codes in function.items()}
         plot_transfer(typical, function, corners, out / "datasheet_transfer.png")
-        offsets = {typ: offset_gain(one_value(records, "transfer_error", typ, 0, corners),
-                                    one_value(records, "transfer_error", typ, 1023, corners))}
+        offsets = {typ: offset_gain(row_value(records, specs["transfer_error"], typ, 0, corners),
+                                    row_value(records, specs["transfer_error"], typ, 1023, corners))}
         for corner in corners:
             try:
-                offsets[corner, "function"] = offset_gain(one_value(records, "function", corner, 0, corners),
-                                                          one_value(records, "function", corner, 1023, corners))
+                offsets[corner, "function"] = offset_gain(row_value(records, specs["function"], corner, 0, corners),
+                                                          row_value(records, specs["function"], corner, 1023, corners))
             except Missing:
                 pass
         return offsets

@@ -29,7 +29,7 @@ def write_step(folder, tau):
     folder.mkdir(parents=True)
     for name, start, end in (("step.dat", 0.5, 2.498), ("down.dat", 2.498, 0.5)):
         lines = []
-        for index in range(351):
+        for index in range(1051):
             time = index * 1e-8
             since = max(0.0, time - 0.5e-6)
             vcap = end + (start - end) * math.exp(-since / tau)
@@ -258,3 +258,36 @@ def test_carry_worst_keeps_its_sign_in_either_order(tmp_path, order):
     every = [value for corner in sets for values in sets[corner] for _, value in values]
     assert len(every) == 126
     assert datasheet.dnl.worst(every) == pytest.approx(-0.3, abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [(1.25, -3.5), (-3.5, 1.25)])
+def test_two_values_of_a_row_at_one_corner_take_the_worst(tmp_path, order):
+    # the function bench reads err_lsb twice a run (the code, then code 0 after the reset): the
+    # offset at typ comes from the value nearer the +-5 LSB limits, in either order of the file
+    run = make_run(tmp_path, inl=True)
+    values = run / "spec" / "values.csv"
+    lines = values.read_text().splitlines()
+    lines = [line for line in lines if not line.startswith("function,typ code=0,")]
+    lines += [f"function,typ code=0,{value},LSB,schematic" for value in order]
+    values.write_text("\n".join(lines) + "\n")
+    status, out = generate(tmp_path, run)
+    assert status == 0
+    text = (out / "datasheet.md").read_text()
+    # offset -3.5 LSB, gain error -1 - (-3.5) = +2.5 LSB
+    assert "| function, typ | -3.5000 | -6.836 | +2.5000 | +4.883 |" in text
+
+
+@pytest.mark.parametrize("values, low, high, worst", [
+    ((1.25, -3.5), -5, 5, -3.5), ((-3.5, 1.25), -5, 5, -3.5),
+    ((4.0, -4.5), -5, 5, -4.5), ((-4.5, 4.0), -5, 5, -4.5),
+    ((60.0, 55.0), 50, None, 55.0), ((55.0, 60.0), 50, None, 55.0),
+    ((0.3, 0.1), None, 1.0, 0.3), ((0.1, 0.3), None, 1.0, 0.3)])
+def test_worst_value_is_nearest_its_limit(values, low, high, worst):
+    assert datasheet.worst_value(list(values), low, high) == worst
+
+
+def test_worst_value_needs_a_limit_and_a_value():
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.worst_value([1.0])
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.worst_value([], -5, 5)
