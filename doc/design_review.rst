@@ -198,7 +198,7 @@ above are estimates of the plan, made before any circuit was simulated.
      - Quiet mode buys nothing at 100 kHz (42.3 against 41.3 nV/rtHz in fast mode, typ, 50 pF)
        and is louder from 3 kHz to 100 kHz.
      - moderate
-     - None in this issue: the row is met with a margin of 1.4. A later change lowers the
+     - None yet: the row is met with a margin of 1.4. A later change lowers the
        quiet loop's bandwidth.
      - ``make noise`` (both modes, typ), outside CI.
    * - R7

@@ -1,7 +1,7 @@
 # Design failures
 
 Each entry is a design failure met while building velt: what failed, its cause and its fix. The
-notes of the block work kept in the helpers' run folders were lost with those folders; the entries
+first block runs kept their notes in their run folders, which were not kept; the entries
 below are those whose record survives, and each names where it was seen and in which view
 (schematic netlists up to F8, the drawn core from F9 on where the entry says so).
 
@@ -11,9 +11,9 @@ below are those whose record survives, and each names where it was seen and in w
   the 128 carry codes and both ends. Each solution fell back to dynamic gmin stepping (about 3000
   iterations, 20 to 40 s at typ), so one mismatch sample took about 40 minutes, and the row's 30
   samples at four corners could not run in CI's two hours. The same held for a `.dc` sweep of the
-  code (the transfer bench: about 20 s per code). Seen in the runs of the previous session with
+  code (the transfer bench: about 20 s per code). Seen in the first block runs with
   `signoff sim ... --corner typ`; not timed again since.
-- Cause: not proven. From the previous code's solution Newton has to flip the cross-coupled level
+- Cause: not proven. From the last code's solution Newton has to flip the cross-coupled level
   shifters and move the buffer's loop at once; the stops of F3 point at the same devices.
 - Fix: the static benches no longer go through the level shifters. velt_analog is split into
   its eleven level shifters and velt_path, and tapshift, residue and carrydnl drive velt_path's
@@ -24,8 +24,7 @@ below are those whose record survives, and each names where it was seen and in w
 
 ## F2: singular matrix in the replica string
 
-- What failed: at fast_cold in the comploop and residue benches (the block work of the previous
-  session, noted in those decks), and in typ mismatch sample 19 of the offset bench
+- What failed: at fast_cold in the comploop and residue benches (the first block runs, noted in those decks), and in typ mismatch sample 19 of the offset bench
   (`signoff sim signoff/velt.toml offset --corner typ`, 2026-12-24), the operating point reported a singular matrix at a node of the replica string and
   stalled in gmin stepping for over six minutes.
 - Cause: the replica is 1024 rppd units in series (each with the kit's internal nodes) with its only
