@@ -211,3 +211,69 @@ above are estimates of the plan, made before any circuit was simulated.
      - minor
      - Moved to this table; the documents folder is doc/.
      - None needed.
+
+Review of the corners, core, model and logic
+--------------------------------------------
+
+Held on the netlists, benches, failure notes and CI results up to commit 8616869, and on a
+clean-clone CI run of that commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R9
+     - Quiet entry after a hop fails. The quiet capacitor's output plate followed out through
+       200 kohm (10 us with its 50 pF), so a fast-to-quiet edge 2.7 us after a 1023-to-0 edge
+       reconnected about 1.5 V of charge, and vcap was still 255.7 LSB from code 0 35.8 us later
+       at slow_cold (design failures, F18). The mode-change bench missed it, since its settled
+       cases start from an operating point with exact plates and its mid-step case took a
+       16 LSB step.
+     - serious
+     - BUFFER_FIX
+     - ``modechange`` cases 8 to 11 (full-scale up and down, the mode edge at the code edge and
+       2.0 us after it), row mode_change_settle at every corner; the ``function`` bench's reset
+       reading in fast mode, row function at every corner.
+   * - R10
+     - The model's agreement was nearly circular: its parameters come from the same 128-code
+       sweep whose carry DNL it is compared with, so an error between the carries would pass.
+     - serious
+     - The model is also compared with the transistors at the 64 mid-segment codes 16p + 8,
+       which its fit never sees, on the same mismatch sample.
+     - ``modelmatch`` bench, project row model_midcode_match (at most 0.15 LSB of endpoint INL)
+       at every corner, 3 samples.
+   * - R11
+     - Settling was judged against the end of its own record, so a tail that still drifted after
+       a 4 us record passed, and a kick that ended after the record was never seen.
+     - serious
+     - ``scripts/settle.py`` counts a record's final value only if the record's last 2 us stay
+       within 0.25 LSB of it, or takes the final value from the final state's operating point
+       (``--final-from``); a drifting tail prints no figure. The step and mode-change records
+       run long enough for it.
+     - ``tests/test_settle.py``: a slow tail that the old 20 % hold window passed must fail; a
+       clean exponential gives its known settling time on rising and falling edges.
+   * - R12
+     - CI past its ceiling: a clean-clone run of 8616869 took 65 minutes 54 seconds, and the
+       README's run line was written before its own run ended.
+     - serious
+     - CI_FIX
+     - The README's run line and ``doc/bench_times.md``, both from a completed clean-clone run.
+   * - R13
+     - Project files cited sections of documents outside the repository and spoke of the work's
+       organisation rather than of the design.
+     - minor
+     - The figures are stated where they are used.
+     - None needed.
+   * - R14
+     - ``make datasheet`` stopped on a real run, because the function bench prints err_lsb twice
+       a run and the generator expected one value a corner and code.
+     - moderate
+     - Several values of a row at one corner and parameter are judged by their worst, the value
+       nearest the row's limits.
+     - ``tests/test_datasheet.py``: two values of one row at one corner, in both orders;
+       ``make datasheet`` on the final CI run.
