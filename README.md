@@ -37,7 +37,7 @@ analog macro with its eleven level shifters. Its pins:
 | d9..d0 | input | vddd | binary code, d9 the MSB |
 | mode | input | vddd | 1 fast, 0 quiet |
 | ld | input | vddd | latch enable: transparent while high, holding while low |
-| rst_n | input | vddd | clears the latch to code 0 and quiet mode while low, whatever ld does |
+| rst_n | input | vddd | clears the latch to code 0 and fast mode while low, whatever ld does |
 | out | output | 0.5 to 2.5 V | buffer output; drives 10 to 50 pF through 1 kohm |
 
 `make datasheet` writes the datasheet (`doc/datasheet.md`) from the last whole sign-off run: the
@@ -156,13 +156,14 @@ schematic parts, so that ammeters sit at the channel string's ends.
 
 velt_ctrl (`rtl/velt_ctrl.sv`) latches d9..d0 and mode on the 1.2 V side, ahead of the eleven
 level shifters: it is transparent while ld is high, holds while ld is low, and rst_n low clears
-it to code 0 in quiet mode whatever ld does. `velt` (`spice/velt.spice`) is velt_ctrl's
+it to code 0 in fast mode whatever ld does, so that the reset state is reached at the fast
+step's speed; the next write selects the mode. `velt` (`spice/velt.spice`) is velt_ctrl's
 synthesised netlist on the kit's standard cells at vddd, joined with velt_analog. `make
 ctrl-netlist` synthesises it with the flow's own synthesis step and writes
 `build/ctrl/velt_ctrl.spice` (eleven sg13g2_dlhrq_1 latches with the kit's cell subcircuits,
 `scripts/ctrl_netlist.py`). The function, transfer, step, supply-current and staircase benches
 drive velt with ld and rst_n held high through 1 kohm; the function bench then pulls rst_n low
-with the code still on the pins and reads vcap against code 0 in quiet mode 35.8 us later.
+with the code still on the pins and reads vcap against code 0 in fast mode 2.5 us later.
 The mode-change, power-up and stress benches drive velt_analog, the macro below the latch.
 
 `make ctrl` runs the self-checking bench `tb/velt_ctrl_tb.sv` in Icarus (a reference model,
