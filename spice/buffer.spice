@@ -10,14 +10,16 @@ XMF fsw ibias vss vss sg13_hv_nmos w=24u l=4u ng=1 as=9.12p ad=9.12p ps=48.76u p
 XMSW pt slow fsw vss sg13_hv_nmos w=4u l=0.6u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u $ full-swing gate, L >= 0.6 um
 XMPD pt pt vdd vdd sg13_hv_pmos w=24u l=2u ng=1 as=9.12p ad=9.12p ps=48.76u pd=48.76u $ 0.67 uA/um fast
 
-* slow edge of the fast current, ~1 us
-* Keep the fast current for ~1 us after a fast-to-quiet edge, so that the reconnected quiet
-* capacitor's charge error is removed at the fast loop's speed.
-XRS1 fast sl1 vss rppd w=1u l=190u $ four 50 kohm units, 200 kohm
+* slow edge of the fast current, ~1 us after the quiet capacitor is connected
+* Keep the fast current for ~1 us after the connection, so that the capacitor's small charge
+* error (the replica's, below) is removed at the fast loop's speed; MFC charges slow at once when
+* the capacitor is disconnected, so quiet-to-fast acts at once.
+XRS1 connb sl1 vss rppd w=1u l=190u $ four 50 kohm units, 200 kohm
 XRS2 sl1 sl2 vss rppd w=1u l=190u
 XRS3 sl2 sl3 vss rppd w=1u l=190u
 XRS4 sl3 slow vss rppd w=1u l=190u
 XCS slow vss cap_cmim w=58u l=58u $ 5 pF
+XMFC slow conn connb vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u $ fast charge of slow
 
 * NMOS side reference
 XMPN nt pt vdd vdd sg13_hv_pmos w=24u l=2u ng=1 as=9.12p ad=9.12p ps=48.76u pd=48.76u $ copy of the reference
@@ -65,28 +67,81 @@ XMSINK out sg vss vss sg13_hv_nmos w=240u l=4u ng=24 as=91.2p ad=91.2p ps=480.76
 XCCF g1 cz cap_cmim w=48u l=48u $ 3.5 pF: GBW ~3.4 MHz with one pair on
 XRZ cz out vss rppd w=2u l=7u $ ~0.93 kohm, about 1/gm of the output device
 
-* quiet Miller capacitor, both plates switched
-XCQ qg qo cap_cmim w=182u l=182u $ 50 pF: quiet loop ~50 kHz
-XMQN g1 fastb qg vss sg13_hv_nmos w=4u l=0.6u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u $ quiet switch
-XMQP g1 fast qg vdd sg13_hv_pmos w=8u l=0.5u ng=1 as=3.04p ad=3.04p ps=16.76u pd=16.76u $ quiet switch, carries at ~2.3 V
-XMON out fastb qo vss sg13_hv_nmos w=4u l=0.6u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u $ quiet switch, output side
-XMOP out fast qo vdd sg13_hv_pmos w=8u l=0.5u ng=1 as=3.04p ad=3.04p ps=16.76u pd=16.76u $ quiet switch, output side
+* quiet Miller capacitor, gate plate switched
+* The output plate stays on out in both modes: the output stage, which drives the load anyway,
+* holds it through a fast hop, so that no charge of the hop is left on the capacitor.
+XCQ qg out cap_cmim w=182u l=182u $ 50 pF: quiet loop ~50 kHz
+XMQN g1 conn qg vss sg13_hv_nmos w=4u l=0.6u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u $ quiet switch
+XMQP g1 connb qg vdd sg13_hv_pmos w=8u l=0.5u ng=1 as=3.04p ad=3.04p ps=16.76u pd=16.76u $ quiet switch, carries at ~2.3 V
 
-* plate holders while the quiet capacitor is out
-* Track out through 200 kohm so that the plate's charge current (<= 10 uA) never turns the replica off.
-XMHN vg fast qg vss sg13_hv_nmos w=4u l=0.6u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u $ hold switch
-XMHP vg fastb qg vdd sg13_hv_pmos w=8u l=0.5u ng=1 as=3.04p ad=3.04p ps=16.76u pd=16.76u $ hold switch
-XRO1 out qo1 vss rppd w=1u l=190u $ four 50 kohm units, 200 kohm
-XRO2 qo1 qo2 vss rppd w=1u l=190u
-XRO3 qo2 qo3 vss rppd w=1u l=190u
-XRO4 qo3 qo vss rppd w=1u l=190u
+* gate plate holder while the capacitor is out of the loop
+* A hop moves up to 50 pF x 4.6 V/us = 230 uA through the plate: the replica diode sources it,
+* the clamp MCL sinks it; both idle at the replica's 45 uA.
+XMHN vg connb qg vss sg13_hv_nmos w=4u l=0.6u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u $ hold switch, near 2 V only weakly on
+XMHP vg conn qg vdd sg13_hv_pmos w=40u l=0.5u ng=4 as=15.2p ad=15.2p ps=80.76u pd=80.76u $ hold switch: ~0.3 kohm, 70 mV at 230 uA
 
 * output gate replica, holds the quiet plate in fast mode
-XMR vg vg vdd vdd sg13_hv_pmos w=16u l=1u ng=2 as=6.08p ad=6.08p ps=32.76u pd=32.76u $ 1/10 of the output device
-XMRS vg sg vss vss sg13_hv_nmos w=24u l=4u ng=1 as=9.12p ad=9.12p ps=48.76u pd=48.76u $ 1/10 of the sink, 15 uA
+XMR vg vg vdd vdd sg13_hv_pmos w=48u l=1u ng=6 as=18.24p ad=18.24p ps=96.76u pd=96.76u $ 3/10 of the output device, 45 uA in all: its gm sets how fast the plate returns after a hop
+XMRS vg sg vss vss sg13_hv_nmos w=67.2u l=4u ng=4 as=25.54p ad=25.54p ps=135.16u pd=135.16u $ 42 uA: with MCL the replica carries 3/10 of the sink
+
+* class-AB clamp on vg: MR2 and MB set the clamp gate one VSG below an unloaded copy of vg;
+* MCL, 2x MB, idles at 3 uA and sinks the plate current once vg rises above the copy (square
+* law, ~0.2 V at 230 uA)
+XMR2 vr vr vdd vdd sg13_hv_pmos w=1.6u l=1u ng=1 as=0.61p ad=0.61p ps=4.36u pd=4.36u $ 1/100 of the output device at 1.5 uA: vr = vg
+XMB vb vb vr vr sg13_hv_pmos w=20u l=0.5u ng=2 as=7.6p ad=7.6p ps=40.76u pd=40.76u $ own well: no body effect against MCL
+XMBS vb sg vss vss sg13_hv_nmos w=2.4u l=4u ng=1 as=0.91p ad=0.91p ps=5.56u pd=5.56u $ 1.5 uA from the sink gate
+XMCL vss vb vg vg sg13_hv_pmos w=40u l=0.5u ng=4 as=15.2p ad=15.2p ps=80.76u pd=80.76u $ 2x MB
+
+* falling-slew boost: when g1 rises far enough that the output device carries under half its
+* 150 uA, MSNS drops below the 3.75 uA of MREF and the difference, mirrored 1:4 and 1:24, sinks
+* up to 360 uA from out; class B, off at rest, so the quiet capacitor on out in fast mode still
+* falls at the fast loop's slew
+XMSNS ys g1 vdd vdd sg13_hv_pmos w=8u l=1u ng=1 as=3.04p ad=3.04p ps=16.76u pd=16.76u $ 1/20 of the output device, 7.5 uA at rest
+XMREF ys sg vss vss sg13_hv_nmos w=6u l=4u ng=1 as=2.28p ad=2.28p ps=12.76u pd=12.76u $ 1/40 of the sink, 3.75 uA
+XMPD1 ys ys vdd vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u $ takes what MSNS cannot give
+XMPM1 yn ys vdd vdd sg13_hv_pmos w=16u l=1u ng=2 as=6.08p ad=6.08p ps=32.76u pd=32.76u $ 4x
+XMND1 yn yn vss vss sg13_hv_nmos w=4u l=1u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u $ diode of the boost
+XMNL yn sg vss vss sg13_hv_nmos w=0.8u l=4u ng=1 as=0.3p ad=0.3p ps=2.36u pd=2.36u $ 0.5 uA: empties yn once the boost ends, so MBST does not linger in weak inversion
+XMBST out yn vss vss sg13_hv_nmos w=96u l=1u ng=8 as=36.48p ad=36.48p ps=192.76u pd=192.76u $ 24x
+
+* connection of the quiet capacitor
+* A fast-to-quiet edge connects the capacitor only once the output is not slewing, so that a hop
+* in the same latch event finishes at the fast speed: a set-reset latch, reset by fast at once,
+* set when fast has been low for ~0.15 us (fd0; covers the code path's delay to g1) and the slew
+* detector yb is low. yb rises while the output device carries over twice its 150 uA (MSNS3
+* against MYS) or the falling-slew boost is on (MDP1).
+XRD1 fast fd1 vss rppd w=1u l=190u $ two 50 kohm units: 100 kohm
+XRD2 fd1 fd0 vss rppd w=1u l=190u
+XCD fd0 vss cap_cmim w=37u l=37u $ 2 pF: tau 0.2 us
+XMSNS3 yb g1 vdd vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u $ 1/40 of the output device, 3.75 uA at rest
+XMDP1 yb ys vdd vdd sg13_hv_pmos w=16u l=1u ng=2 as=6.08p ad=6.08p ps=32.76u pd=32.76u $ 4x MPD1: trips once MPD1 carries ~1.9 uA
+XMYS yb sg vss vss sg13_hv_nmos w=12u l=4u ng=1 as=4.56p ad=4.56p ps=24.76u pd=24.76u $ 1/20 of the sink, 7.5 uA
+* hold the detector ~0.3 us past the slew, through the ringing that ends it
+XMYI1 ybb yb vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u $ minimum logic
+XMYI2 ybb yb vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+XMYH yh ybb vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u $ charges yh at once
+XMYD yh sg vss vss sg13_hv_nmos w=4u l=4u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u $ 2.5 uA: 0.5 pF past the NOR threshold in ~0.3 us
+XCY yh vss cap_cmim w=18u l=18u $ 0.5 pF
+* set = NOR(yh, fd0)
+XMS1 s1 yh vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u $ minimum logic, series pair
+XMS2 set fd0 s1 vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+XMS3 set yh vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+XMS4 set fd0 vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+* conn = NOR(fast, connq), connq = NOR(set, conn)
+XMC1 c1 fast vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+XMC2 conn connq c1 vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+XMC3 conn fast vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+XMC4 conn connq vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+XMQ1 q1 set vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+XMQ2 connq conn q1 vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+XMQ3 connq set vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+XMQ4 connq conn vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+* connb = NOT conn, for the switches' other gates and the current edge
+XMI1 connb conn vdd vdd sg13_hv_pmos w=4u l=0.5u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u $ drives the RC and four gates
+XMI2 connb conn vss vss sg13_hv_nmos w=2u l=0.6u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
 
 * estimated wire loads
 Cw_g1 g1 vss 40f
 Cw_qg qg vss 60f
-Cw_qo qo vss 60f
+Cw_vg vg vss 20f
 .ends buffer
