@@ -305,3 +305,82 @@ below are those whose record survives, and each names where it was seen and in w
 - Fix: none yet. The row stands on signoff/pending with its figures (one attempt). Next: probe
   the plate voltages at the reset, then shorten the plate's tracking or keep the fast current on
   until the plate has caught up.
+
+## F19: a fast-to-quiet edge 2 us after a full-scale hop moved vcap by 1.3 V
+
+- What failed: the mode-change cases with a full-scale hop in fast mode and the fast-to-quiet
+  edge 2.0 us after it (cases 10 and 11) gave no figure at slow_cold: 0.5 us after the mode
+  edge vcap had jumped from 2.495 V to 1.211 V (case 10, hop up) and from 0.503 V to 1.961 V
+  (case 11, hop down), and 4.5 us after it was still 11.9 and 8.5 LSB off, with the tail
+  drifting 46.5 and 33.4 mV over its last 2 us (`signoff sim signoff/velt.toml modechange
+  --corner slow_cold --at case=10,11`, first cut of the buffer, 2026-12-25).
+- Cause: the quiet capacitor's output plate followed out through 200 kohm (tau 10 us with its
+  50 pF), so 2 us after a 2 V hop it still held most of the hop; switched back between g1 and
+  out, it put that charge on g1, and the quiet loop (tau 3.3 to 6.7 us) removes it slowly.
+- Fix: the output plate stays on out in both modes (F20 to F24 for the holder of the gate
+  plate, the falling slew and the connection's timing).
+
+## F20: the gate plate's clamp took its reference from the node it clamped
+
+- What failed: with the output plate on out, the hop up of case 10 pushed the gate plate and
+  the replica node vg to 3.6 V, above vdd (3.0 V), and the connection 2 us later moved vcap by
+  0.70 V (slow_cold, probed).
+- Cause: the class-AB clamp's gate was set one VSG below vg itself, so it rose with vg and never
+  conducted; the replica's 15 uA sink alone discharged the 50 pF plate (0.3 V/us).
+- Fix: the clamp's gate comes from an unloaded copy of the replica (MR2, MB), so the clamp
+  sinks as soon as vg rises above the copy.
+
+## F21: the falling hop slowed to 1.05 V/us with the quiet capacitor on out
+
+- What failed: case 11 (hop down in fast mode) fell at about 1.05 V/us and undershot code 0 by
+  236 mV (vcap 0.264 V) at slow_cold.
+- Cause: in fast mode the quiet capacitor is a second 50 pF on out; the output stage sinks with
+  its class-A 150 uA only, so it discharged 100 pF, and g1 sat at the rail until out had passed
+  its target.
+- Fix: a class-B falling-slew boost: a 1/20 copy of the output device against 3.75 uA detects
+  that the output device carries under half its rest current, and the difference, mirrored 1:4
+  and 1:24, sinks up to 360 uA from out; off at rest. The hop down then falls at ~3.6 V/us.
+
+## F22: a hop carried with the mode edge finished at the quiet loop's slew
+
+- What failed: with the capacitor switched in at the mode edge, case 8 (0 to 1023 and fast to
+  quiet in one latch event) had reached only 1.24 V 4.5 us after the edge (slow_cold).
+- Cause: the quiet Miller capacitor (53.5 pF in all) limits the slew to the first stage's
+  current over it, about 0.4 V/us, even while the fast current still flows.
+- Fix: the capacitor is connected only once the output is not slewing: a set-reset latch, reset
+  by fast at once, set once fast has been low for ~0.15 us and a slew detector (the output
+  device's current above twice or, through the boost, below about a quarter of its rest value)
+  is quiet; the fast current's slow edge now starts from that connection.
+
+## F23: the slew detector connected during the ringing that ends the slew
+
+- What failed: with the detector alone, case 8 dipped 35 LSB after its connection at ~1.1 us
+  and case 9 bumped up, both still outside 1 LSB 4 us after the edge (slow_cold).
+- Cause: the output device's current falls back inside the detector's window before out has
+  stopped ringing, so the capacitor was connected with a charge error of tens of millivolts.
+- Fix: the detector's output is held ~0.3 us past its last trip (a 0.5 pF node charged at once,
+  discharged by 2.5 uA).
+
+## F24: the gate plate was still returning from a hop when the capacitor was connected
+
+- What failed: with the hold, case 9 (1023 to 0 with the mode edge) bumped up 32 LSB at the
+  connection (1.6 us) and was still 1.2 LSB off 3.5 us after the edge (slow_cold, probed).
+- Cause: the hop down drew 180 uA from the gate plate through the replica, which drooped 0.64 V;
+  at 15 uA its gm returned the 50 pF plate with tau ~0.3 us, so 0.5 us after the hop the plate
+  was still 0.13 V low. The boost's diode also lingered in weak inversion after the hop, so the
+  boost kept sinking a slowly fading current.
+- Fix: the replica runs at 3/10 of the output device (45 uA, three times its gm), and a 0.5 uA
+  sink empties the boost's diode. All twelve mode-change cases then settled within the row at
+  slow_cold, worst 1.866 us at case 8 (`signoff sim signoff/velt.toml modechange --corner
+  slow_cold`, 2026-12-25).
+
+## F25: the quiet loop's tail outlasted the mode-change record
+
+- What failed: with the flat-tail rule of the settling extractor, case 11 gave no figure at
+  slow_cold: vcap drifted 0.52 to 0.70 mV over the record's last 2 us, over the 0.49 mV allowed,
+  though it had been inside 1 LSB since 1 us after the mode edge.
+- Cause: the last tenths of an LSB of the replica's charge error leave at the quiet loop's speed
+  (tau 6.7 us at code 0), longer than any record CI can afford.
+- Fix: the bench takes the final value from the final state's operating point (the code after
+  the edge, in the mode after it) and the extractor requires the trace inside the band over the
+  record's last 2 us.
