@@ -691,7 +691,7 @@ def document(args, run, run_text, core, rows, cells, corner_list, typ, sections)
         ["d9..d0", "input", "vddd", "code, straight binary, d9 the most significant bit"],
         ["mode", "input", "vddd", "buffer mode, high for fast and low for quiet"],
         ["ld", "input", "vddd", "latch enable; while ld is high the latch is transparent, and when it falls the code and mode are held"],
-        ["rst_n", "input", "vddd", "reset, active low; while rst_n is low the latch is cleared to code 0 and quiet mode"],
+        ["rst_n", "input", "vddd", "reset, active low; while rst_n is low the latch is cleared to code 0 and fast mode"],
         ["out", "output", "analog", "buffer output; drive the varactor through 1 kohm"],
     ]))
 

@@ -43,7 +43,7 @@ module velt_ctrl_tb;
   task automatic model_update();
     if (rst_n === 1'b0) begin
       ref_q      = 10'd0;
-      ref_mode   = 1'b0;
+      ref_mode   = 1'b1;   // the clear selects fast mode
       reset_seen = 1'b1;
     end else if (rst_n === 1'b1 && ld === 1'b1) begin
       ref_q    = d;

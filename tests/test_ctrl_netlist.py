@@ -129,3 +129,61 @@ def test_kit_latch_holds_only_lv_devices():
     text = convert(kit=kit.read_text())
     assert ".subckt sg13g2_dlhrq_1 Q D GATE RESET_B VDD VSS" in text
     assert ".subckt sg13g2_tielo L_LO VDD VSS" in text
+
+
+# a bit set to 1 by the clear, as Yosys maps it on a latch that only resets: the latch stores
+# the inverse of its input and an inverter gives the output
+SET_BIT = """\
+module top(mode, ld, rst_n, qmode);
+  input mode;
+  wire mode;
+  input ld;
+  wire ld;
+  input rst_n;
+  wire rst_n;
+  output qmode;
+  wire qmode;
+  wire _0_;
+  wire _1_;
+  sg13g2_inv_2 _2_ (
+    .A(mode),
+    .Y(_1_)
+  );
+  sg13g2_inv_2 _3_ (
+    .A(_0_),
+    .Y(qmode)
+  );
+  sg13g2_dlhrq_1 \\qmode$_DLATCH_PN1_  (
+    .D(_1_),
+    .GATE(ld),
+    .Q(_0_),
+    .RESET_B(rst_n)
+  );
+endmodule
+"""
+
+KIT_INV = KIT + """\
+.subckt sg13g2_inv_2 Y A VDD VSS
+XN0 Y A VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 m=1
+XP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=130.00n ng=1 m=1
+.ends
+"""
+
+
+def test_inverted_store_of_a_set_bit_converts():
+    lines = convert(SET_BIT, KIT_INV).splitlines()
+    start = lines.index(".subckt top mode ld rst_n qmode vddd vss")
+    assert lines[start:start + 5] == [
+        ".subckt top mode ld rst_n qmode vddd vss",
+        "x_2_ _1_ mode vddd vss sg13g2_inv_2",
+        "x_3_ qmode _0_ vddd vss sg13g2_inv_2",
+        "xqmode__DLATCH_PN1_ _0_ _1_ ld rst_n vddd vss sg13g2_dlhrq_1",
+        ".ends top",
+    ]
+    assert ".subckt sg13g2_inv_2 Y A VDD VSS" in lines
+
+
+def test_kit_inverter_holds_only_lv_devices():
+    kit = pathlib.Path(os.environ["PDK_ROOT"]) / ctrl_netlist.KIT_SPICE
+    text = convert(SET_BIT, kit.read_text())
+    assert ".subckt sg13g2_inv_2 Y A VDD VSS" in text
