@@ -44,7 +44,8 @@ rd1 d1_src d1 1k
 rd0 d0_src d0 1k
 rmode mode_src mode 1k
 
-* clear the latch at 4.2 us with the code still on the pins, ld held high
+* clear the latch at 4.2 us with the code still on the pins, ld held high; the clear selects
+* code 0 in fast mode
 vld ld_src 0 {vddd}
 rld ld_src ld 1k
 vrst rst_src 0 pwl(0 {vddd} 4.2u {vddd} 4.201u 0)
@@ -63,14 +64,13 @@ save v(xdut.xa.bb9) v(xdut.xa.bb8) v(xdut.xa.bb7) v(xdut.xa.bb6) v(xdut.xa.bb5) 
 save v(xdut.xa.fast) v(xdut.xa.fastb)
 
 * run from the operating point at the complement
-* The step settles to 1 LSB in at most 1.66 us (step row, slow_cold): read 2.5 us after the edge.
-* After the reset, quiet mode takes a full-scale fall down to within 3 LSB of code 0 in about
-* 30 us at slow_cold, so the run ends 35.8 us after the reset; a 10 ns largest step keeps that
-* tail short and leaves the reading at 4.0 us unchanged to six digits (code 1023, slow_cold).
-tran 2n 40u 0 10n
+* The step settles to 1 LSB in at most 1.66 us (step row, slow_cold): read 2.5 us after the code
+* edge and 2.5 us after the reset, which is a fast-mode step to code 0. A 10 ns largest step
+* leaves the reading at 4.0 us unchanged to six digits (code 1023, slow_cold).
+tran 2n 7u 0 10n
 let tend = time[length(time) - 1]
 
-if tend lt 39.99u
+if tend lt 6.99u
   echo "transient stopped at $&tend s, running checks failed, no figures"
 else
   * check bias, foot and buffer at the start
@@ -109,17 +109,17 @@ else
   let wrong = wrong + (fastq gt 0.1*supply) + (fastbq lt 0.9*supply)
   let wrong = wrong + (fastf lt 0.9*supply) + (fastbf gt 0.1*supply)
 
-  * count lines off code 0 and quiet once the reset has cleared the latch
+  * count lines off code 0 and fast once the reset has cleared the latch
   let cleared = 0
   foreach k 0 1 2 3 4 5 6 7 8 9
-    meas tran br find v(xdut.xa.b$k) at=5.0u
-    meas tran bbr find v(xdut.xa.bb$k) at=5.0u
+    meas tran br find v(xdut.xa.b$k) at=6.7u
+    meas tran bbr find v(xdut.xa.bb$k) at=6.7u
     let cleared = cleared + (br gt 0.1*supply) + (bbr lt 0.9*supply)
   end
-  meas tran fastr find v(xdut.xa.fast) at=5.0u
-  meas tran fastbr find v(xdut.xa.fastb) at=5.0u
-  let cleared = cleared + (fastr gt 0.1*supply) + (fastbr lt 0.9*supply)
-  echo "lines off code 0 and quiet after the reset: $&cleared"
+  meas tran fastr find v(xdut.xa.fast) at=6.7u
+  meas tran fastbr find v(xdut.xa.fastb) at=6.7u
+  let cleared = cleared + (fastr lt 0.9*supply) + (fastbr gt 0.1*supply)
+  echo "lines off code 0 and fast after the reset: $&cleared"
   let wrong = wrong + cleared
 
   * read vcap against the ideal line
@@ -127,8 +127,8 @@ else
   let lsb = 2/1024
   let err = (vcap_end - (0.5 + c*lsb))/lsb
 
-  * read vcap against code 0 at the end of the reset
-  meas tran vcap_reset find v(vcap) at=40u
+  * read vcap against code 0, 2.5 us after the reset
+  meas tran vcap_reset find v(vcap) at=6.7u
   let reset_err = (vcap_reset - 0.5)/lsb
   echo "vcap after the reset, from code 0: $&reset_err LSB"
   if alive

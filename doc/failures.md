@@ -302,6 +302,9 @@ below are those whose record survives, and each names where it was seen and in w
   sits near the old level when the capacitor is switched back in, and the slow quiet loop removes
   the charge error over tens of microseconds. The mode-change row's mid-step cases edge the mode
   during a step and are met, so the timing after the step's end matters.
-- Fix: none yet. The row stands on signoff/pending with its figures (one attempt). Next: probe
-  the plate voltages at the reset, then shorten the plate's tracking or keep the fast current on
-  until the plate has caught up.
+- Fix: rst_n clears velt_ctrl to code 0 in fast mode (rtl/velt_ctrl.sv), so the quiet capacitor
+  stays out and the reset is a fast-mode step to code 0. The function bench reads vcap 2.5 us
+  after the reset and ends at 7 us. `signoff sim signoff/velt.toml function --corner slow_cold
+  --at code=1023`: code reading -1.463 LSB, reset reading +1.455 LSB; `--at code=0`: +1.435 and
+  +1.442 LSB; `--corner typ --at code=1023`: -1.500 and +1.664 LSB; shifter lines all at their
+  rails after the reset (2026-12-25). The other 13 cases of the row were not rerun with it.
