@@ -42,7 +42,11 @@ foreach dir 1 0
   reset
   * the save list is given after each reset, which would otherwise leave every node saved
   save v(vcap) v(out) v(xdut.xa.xp.dac) v(xdut.xa.xp.xbias.nr) v(xdut.xa.xp.xcomp.foot) v(vrefh) v(vrefl) v(d0_src)
-  tran 2n 3.5u
+  * 4.5 us after the edge: the slower edge settles in 1.66 us (slow_cold), and settle.py counts the
+  * final value only over a flat last 2 us (0.01 mV of drift there at slow_cold, against 0.49 mV
+  * allowed). A 10 ns largest step in place of 2 ns leaves the settling times unchanged to the
+  * row's digits (slow_cold).
+  tran 2n 5u 0 10n
 
   * running checks on the start, just before the edge
   meas tran nr_start find v(xdut.xa.xp.xbias.nr) at=0.4u
