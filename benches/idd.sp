@@ -2,6 +2,7 @@
 .include ../spice/velt.spice
 .include latchpins.inc
 .include supplies.inc
+.include klu.inc
 
 * code pins held at .param code, 1 kohm; each code is its own transient from its operating
 * point, with no code edge (design review R4)

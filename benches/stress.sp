@@ -2,6 +2,7 @@
 .include ../spice/velt_analog.spice
 .include supplies.inc
 .include codes.inc
+.include klu.inc
 .param code=0 mode=0
 
 * macro and varactor load
