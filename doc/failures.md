@@ -308,3 +308,15 @@ below are those whose record survives, and each names where it was seen and in w
   --at code=1023`: code reading -1.463 LSB, reset reading +1.455 LSB; `--at code=0`: +1.435 and
   +1.442 LSB; `--corner typ --at code=1023`: -1.500 and +1.664 LSB; shifter lines all at their
   rails after the reset (2026-12-25). The other 13 cases of the row were not rerun with it.
+
+## F30: the step bench gave no figure once settle.py asked for a flat tail
+
+- What failed: `signoff sim signoff/velt.toml step --corner slow_cold` with the record ending
+  3.0 us after the code edge: settle.py stopped on down.dat with "tail still drifts: 284.8 mV
+  from the final value within the last 2 us", and row step_settle was not measured (2026-12-25).
+- Cause: the falling edge settles to 1 LSB 1.66 us after the edge at slow_cold, so the last 2 us
+  of a 3.0 us record still hold the step itself; settle.py counts the final value only over a
+  tail that stays within 0.25 LSB for 2 us.
+- Fix: the record ends 4.5 us after the edge (5 us), with a 10 ns largest step. The same run
+  then gives 1.656371 us (falling) and 0.76156 us (rising), with 0.0095 mV of drift over the last
+  2 us; a 5 us record at the old 2 ns step gave 1.655739 and 0.76217 us.
