@@ -302,9 +302,15 @@ below are those whose record survives, and each names where it was seen and in w
   sits near the old level when the capacitor is switched back in, and the slow quiet loop removes
   the charge error over tens of microseconds. The mode-change row's mid-step cases edge the mode
   during a step and are met, so the timing after the step's end matters.
-- Fix: none yet. The row stands on signoff/pending with its figures (one attempt). Next: probe
-  the plate voltages at the reset, then shorten the plate's tracking or keep the fast current on
-  until the plate has caught up.
+- Fix: rst_n clears velt_ctrl to code 0 in fast mode (rtl/velt_ctrl.sv), so the quiet capacitor
+  stays out and the reset is a fast-mode step to code 0. The function bench reads vcap 2.5 us
+  after the reset and ends at 7 us. `signoff sim signoff/velt.toml function --corner slow_cold
+  --at code=1023`: code reading -1.463 LSB, reset reading +1.455 LSB; `--at code=0`: +1.435 and
+  +1.442 LSB; `--corner typ --at code=1023`: -1.500 and +1.664 LSB; shifter lines all at their
+  rails after the reset (2026-12-25). The other 13 cases of the row were not rerun with it.
+  Those runs used the buffer before F19; the quiet capacitor's output plate now stays on out in
+  both modes (F19 to F24), which removes the cause named above from the buffer too.
+
 
 ## F19: a fast-to-quiet edge 2 us after a full-scale hop moved vcap by 1.3 V
 
@@ -384,3 +390,15 @@ below are those whose record survives, and each names where it was seen and in w
 - Fix: the bench takes the final value from the final state's operating point (the code after
   the edge, in the mode after it) and the extractor requires the trace inside the band over the
   record's last 2 us.
+
+## F30: the step bench gave no figure once settle.py asked for a flat tail
+
+- What failed: `signoff sim signoff/velt.toml step --corner slow_cold` with the record ending
+  3.0 us after the code edge: settle.py stopped on down.dat with "tail still drifts: 284.8 mV
+  from the final value within the last 2 us", and row step_settle was not measured (2026-12-25).
+- Cause: the falling edge settles to 1 LSB 1.66 us after the edge at slow_cold, so the last 2 us
+  of a 3.0 us record still hold the step itself; settle.py counts the final value only over a
+  tail that stays within 0.25 LSB for 2 us.
+- Fix: the record ends 4.5 us after the edge (5 us), with a 10 ns largest step. The same run
+  then gives 1.656371 us (falling) and 0.76156 us (rising), with 0.0095 mV of drift over the last
+  2 us; a 5 us record at the old 2 ns step gave 1.655739 and 0.76217 us.
