@@ -64,18 +64,18 @@ def unit_sigma(card, w, l, ohms):
     return (1 - heads / ohms) * math.sqrt(sheet ** 2 + width ** 2 + length ** 2)
 
 
-# the architecture's random-eps estimate (velt architecture, section 3, Accuracy, with the design
-# review's DR9): mirror mismatch 1.2 to 2 % at 64 um^2, as 1/sqrt(area) at the pairs' sizes
-ARCH_MISMATCH_64UM2 = (0.012, 0.020)
-ARCH_NMOS_UM2 = 200.0
-ARCH_PMOS_UM2 = 80.0
+# the estimate of the random eps that sized the mirrors: a pair's mismatch of 1.2 to 2 % at
+# 64 um^2, as 1/sqrt(area) at the pairs' sizes (NMOS sense and copies 200 um^2, PMOS 80 um^2)
+PAIR_MISMATCH_64UM2 = (0.012, 0.020)
+NMOS_PAIR_UM2 = 200.0
+PMOS_PAIR_UM2 = 80.0
 
 
-def architecture_eps():
+def estimated_eps():
     """Sigma of eps_b (sense to sink, one NMOS pair) and eps_t (sense to diode feed, an NMOS
     pair, then the PMOS diode to source, a PMOS pair), low and high ends of the estimate."""
-    sink = [m * math.sqrt(64 / ARCH_NMOS_UM2) for m in ARCH_MISMATCH_64UM2]
-    source = [m * math.sqrt(64 / ARCH_NMOS_UM2 + 64 / ARCH_PMOS_UM2) for m in ARCH_MISMATCH_64UM2]
+    sink = [m * math.sqrt(64 / NMOS_PAIR_UM2) for m in PAIR_MISMATCH_64UM2]
+    source = [m * math.sqrt(64 / NMOS_PAIR_UM2 + 64 / PMOS_PAIR_UM2) for m in PAIR_MISMATCH_64UM2]
     return source, sink
 
 
@@ -131,7 +131,7 @@ def main():
                     f"{len(units)} units {100 * spread:.4f} % +- {100 * band:.4f} %")
 
         # estimate the mirror spread from the copies; set it against this sample's mirror
-        # offset and the architecture's estimate
+        # offset and the estimate that sized the mirrors
         mirror = fit.mirror_run(folder, header, netlist)
         mean, covariance = mirror_spread(mirror["eps_t"], mirror["eps_b"])
         copies = mirror["copies"]
@@ -148,8 +148,8 @@ def main():
         fit.say(f"this sample's mirror offset (path fit, mean over positions): eps_t {100 * sample_t:.4f} %, "
                 f"eps_b {100 * sample_b:.4f} %, eps_t - eps_b {100 * (sample_t - sample_b):.4f} %, "
                 f"{(sample_t - sample_b - mean[0] + mean[1]) / sd_diff:+.2f} copy sigmas from the copies' mean")
-        source, sink = architecture_eps()
-        fit.say(f"architecture's random eps (section 3 with DR9): eps_t sigma {100 * source[0]:.2f} .. "
+        source, sink = estimated_eps()
+        fit.say(f"estimated random eps (pairs 1.2 to 2 % at 64 um^2): eps_t sigma {100 * source[0]:.2f} .. "
                 f"{100 * source[1]:.2f} %, eps_b sigma {100 * sink[0]:.2f} .. {100 * sink[1]:.2f} %")
 
         # cards: this sample as simulated; units at their means with the mirrors at the copies'
