@@ -4,7 +4,8 @@
 .include supplies.inc
 
 * code pins held at .param code, 1 kohm; each code is its own transient from its operating
-* point, with no code edge (design review R4)
+* point, with no code edge: a transient in which several code bits switch at once can stop with
+* 'timestep too small' (F3)
 .param code=0
 vd9 d9_src 0 {vddd*(floor(code/512) - 2*floor(code/1024))}
 vd8 d8_src 0 {vddd*(floor(code/256) - 2*floor(code/512))}

@@ -21,8 +21,9 @@ vnoise cground 0 dc 0 ac 1
 set numdgt=10
 
 * start the circuit from zero, as it really starts: the op below must land on the bias state
-* that this transient reaches, or a dead master could pass (design review, DR3); its end point,
-* not a measure, so that nothing is computed on a measure that failed
+* that this transient reaches, or a dead master could pass (with the master at zero current,
+* .noise sees almost no noise at vcap); its end point, not a measure, so that nothing is
+* computed on a measure that failed
 save v(xdut.xbias.nr)
 tran 50n 25u uic
 let t_up_us = 1e6*time[length(time) - 1]

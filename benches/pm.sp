@@ -24,8 +24,9 @@ cload vcap 0 {cload}
 set numdgt=10
 
 * start the circuit from zero at code 0, as it really starts: each operating point below must
-* land on the bias state that this transient reaches, or a dead master could pass (design
-* review, DR3); its end point, not a measure, so that nothing is computed on a measure that failed
+* land on the bias state that this transient reaches, or a dead master could pass (with the
+* master at zero current, .ac finds no crossover); its end point, not a measure, so that
+* nothing is computed on a measure that failed
 save v(xdut.xbias.nr)
 tran 50n 25u uic
 let t_up_us = 1e6*time[length(time) - 1]

@@ -1,6 +1,6 @@
 """Write one of the kit's PCells to a GDS file: pcell.py NAME OUT.gds key=value ...
 
-Run under the kit's KLayout Python ($PYTHON_EXE), one PCell a process (kit notes)."""
+Run under the kit's KLayout Python ($PYTHON_EXE), one PCell a process."""
 import os
 import sys
 

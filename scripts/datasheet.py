@@ -747,9 +747,9 @@ def document(args, run, run_text, core, rows, cells, corner_list, typ, sections)
             "Note that the full-swing gates see the whole of vdd. At vdd "
             f"{by_name[corner]['vdd']:.2f} V ({corner}) the stress bench finds a largest gate-source voltage "
             f"of {stress[0]['worst']} {stress[0]['unit']} and a largest gate-drain voltage of "
-            f"{stress[1]['worst']} {stress[1]['unit']} ({run_a}), against the {short(rating)} V that the kit's "
-            "process specification gives as the maximum for the thick-oxide devices (HV-NMOS and HV-PMOS "
-            f"sections). Above vdd = {short(rating)} V the gates exceed that rating, which is an exception "
+            f"{stress[1]['worst']} {stress[1]['unit']} ({run_a}), against {short(rating)} V, the largest "
+            "gate-source voltage of the kit's thick-oxide NMOS and PMOS at 27 C (L of at least 0.6 and "
+            f"0.5 um). Above vdd = {short(rating)} V the gates exceed that rating, which is an exception "
             f"over the top of the supply range up to {max(vdd):.2f} V.")
     else:
         body.append("Note that the full-swing gates see the whole of vdd, which is above the kit's 3.3 V gate "

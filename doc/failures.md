@@ -173,8 +173,8 @@ below are those whose record survives, and each names where it was seen and in w
 
 ## F12: the start-up fault passed the noise and phase-margin rows
 
-- What failed: with the bias start-up leg (xs1, xs2, xs3) removed, the planted fault of design
-  review finding DR3, the noise and phase-margin benches still printed their figures at typ, on
+- What failed: with the bias start-up leg (xs1, xs2, xs3) removed, the planted fault that
+  makes the master's zero-current state a DC solution, the noise and phase-margin benches still printed their figures at typ, on
   the working state: ibias_ua 2.63411, vn_100k_nv 41.964 and 42.312 nV/rtHz (cload 10p, 50p),
   pm_deg 67.995 to 76.165 (cload 10p, fast mode); `signoff sim signoff/velt.toml noise --corner
   typ` and `signoff sim signoff/velt.toml pm --corner typ --at cload=10p --at mode=1` on a patched
@@ -264,8 +264,8 @@ below are those whose record survives, and each names where it was seen and in w
   Each seed keeps the sample's eps profiles over the positions, with their mean replaced by the
   copies' mean, and adds one source and one sink deviation drawn from the copies' covariance.
   The copies gave eps_t sigma 1.50 to 2.59 %, eps_b sigma 0.96 to 1.24 %, and eps_t - eps_b sigma
-  1.67 to 2.27 % over typ, fast_cold and slow_hot (two samples each), against the architecture's
-  1.27 to 2.12 % and 0.68 to 1.13 % (Accuracy, with DR9). inl_p99_lsb, samples 1 and 2, before
+  1.67 to 2.27 % over typ, fast_cold and slow_hot (two samples each), against the 1.27 to 2.12 % and
+  0.68 to 1.13 % that the INL budget assumed. inl_p99_lsb, samples 1 and 2, before
   (commit c89d947) and after: typ 0.361, 0.415 and 0.417, 0.395; fast_cold 0.352, 0.419 and
   0.411, 0.383; slow_hot 0.365, 0.409 and 0.428, 0.407 LSB (`signoff sim signoff/velt.toml inl
   --corner CORNER --samples 2`, 2026-12-25). The planted fault comp_copy_width still fails the row
