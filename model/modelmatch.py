@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""velt model against the transistors at the 63 carry codes, one mismatch sample"""
+"""velt model against the transistors at the 63 carry codes and the 64 mid-segment codes"""
 
 import sys
 
@@ -7,6 +7,40 @@ import numpy as np
 
 import fit
 import dnl
+
+
+def midcode_sweep(folder, header, netlist, carry):
+    """The transistors at codes 0, 16p + 8 and 1023 on the carry deck's sample, with its checks.
+
+    The deck sweeps twice: at the configuration's tolerances, whose code 1023 (solved from
+    scratch, as the carry deck's) shows the sample, then at tight tolerances, which are compared.
+    """
+    deck = fit.bench_deck(fit.MODEL / "midcode.sp", folder / "midcode.sp", header, netlist)
+    fit.say("transistors: mid-segment deck, codes 0, the 64 codes 16p + 8, 1023, twice")
+    fit.ngspice(deck, folder, ["midcode_config.dat", "midcode.dat"])
+    config = fit.read_table(folder / "midcode_config.dat")
+    table = fit.read_table(folder / "midcode.dat")
+    fit.path_checks(table)
+    expected = sorted([0, 1023, *dnl.MIDCODES])
+    sweeps = {}
+    for name, sweep in (("configuration", config), ("tight", table)):
+        codes = np.rint(sweep["v(code_in)"]).astype(int).tolist()
+        if sorted(codes) != expected:
+            raise fit.FitError(f"midcode: the {name} sweep is not codes 0, 16p + 8 and 1023")
+        sweeps[name] = {code: float(volts) for code, volts in zip(codes, sweep["v(xdut.dac)"])}
+    first, points = sweeps["configuration"], sweeps["tight"]
+
+    # both decks solve code 1023 first from scratch at the same tolerances: one sample gives one
+    # voltage; another sample would be millivolts away
+    same = abs(first[1023] - carry[1023])
+    fit.say(f"same sample: dac at code 1023, carry deck {carry[1023]:.9f} V, mid-segment deck "
+            f"{first[1023]:.9f} V; code 0 differs by {abs(first[0] - carry[0]) * 1e6:.4f} uV")
+    if same > 1e-6:
+        raise fit.FitError("the mid-segment deck drew another sample than the carry deck")
+    solver = max(abs(points[code] - first[code]) for code in points)
+    fit.say(f"solver: tight-tolerance mid-segment sweep against its first sweep, worst "
+            f"{solver * 1e6:.4f} uV")
+    return points
 
 
 def main():
@@ -21,8 +55,16 @@ def main():
         points = dnl.read_points(folder / "carry.txt")
         transistors = dict(dnl.carry_dnl(points))
 
-        # block runs of the same sample
+        # transistors at the codes the fit never sees
+        middle = midcode_sweep(folder, header, netlist, points)
+
+        # block runs of the same sample: the fit sees the 128 carry codes and code 512 only
         params, path = fit.block_runs(folder, header, netlist)
+        seen = set(path["codes"].tolist()) | {512}
+        if seen & set(dnl.MIDCODES):
+            raise fit.FitError("the fit saw mid-segment codes")
+        fit.say(f"the fit used the path sweep at the {len(set(path['codes'].tolist()))} carry codes "
+                "and the buffer at code 512; none of the 64 mid-segment codes")
         config = path["config"]
         codes = np.rint(config["v(code_in)"]).astype(int)
         differences = [abs(volts - points[code]) for code, volts in zip(codes, config["v(xdut.dac)"])]
@@ -37,13 +79,16 @@ def main():
                 f"{max(abs(tight[code] - points[code]) for code in points) * 1e6:.4f} uV")
         fit.write_parameters(folder, params)
 
-        # model with this sample's parameters, the carry deck's sweep
-        fit.say("model: codes 0..1023, of which the carry deck's 128 are compared")
+        # model with this sample's parameters, every code
+        fit.say("model: codes 0..1023, of which the carry deck's 128 and the 64 mid-segment "
+                "codes are compared")
         codes, volts = fit.model_deck(folder, "model_codes", [fit.model_card("velt_fit", params)])
-        model_points = {int(code): float(volts[0][code]) for code in tight}
+        every = {int(code): float(volts[0][code]) for code in codes}
+        model_points = {code: every[code] for code in tight}
         fit.say("model against the block run's dac: worst "
                 f"{max(abs(model_points[code] - tight[code]) for code in tight) * 1e6:.4f} uV")
         model = dict(dnl.carry_dnl(model_points))
+        rows, midcode_error = dnl.midcode_error(middle, every)
     except (fit.FitError, dnl.SweepError) as error:
         print(f"modelmatch: error: {error}", file=sys.stderr)
         return 2
@@ -58,7 +103,16 @@ def main():
     fit.say(f"transistors' carry DNL {min(transistors.values()):.6f} .. "
             f"{max(transistors.values()):.6f} LSB; model {min(model.values()):.6f} .. "
             f"{max(model.values()):.6f} LSB")
+
+    # both endpoint INLs at the mid-segment codes
+    fit.say("mid-segment code  transistors_inl_lsb  model_inl_lsb  difference_lsb")
+    for code, measured, modelled, difference in rows:
+        fit.say(f"{code:16d}  {measured:19.6f}  {modelled:13.6f}  {difference:14.6f}")
+    fit.say(f"transistors' INL at the mid-segment codes {min(row[1] for row in rows):.6f} .. "
+            f"{max(row[1] for row in rows):.6f} LSB; model {min(row[2] for row in rows):.6f} .. "
+            f"{max(row[2] for row in rows):.6f} LSB")
     print(f"dnl_error_lsb = {max(errors):.6f}")
+    print(f"midcode_error_lsb = {midcode_error:.6f}")
     return 0
 
 

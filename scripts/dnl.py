@@ -8,6 +8,7 @@ import sys
 
 CODES = 1024
 SEGMENT = 16
+MIDCODES = tuple(SEGMENT * p + SEGMENT // 2 for p in range(CODES // SEGMENT))
 
 
 class SweepError(ValueError):
@@ -77,6 +78,29 @@ def carry_dnl(points):
     carries = [SEGMENT * k for k in range(1, CODES // SEGMENT)]
     need(points, [c for carry in carries for c in (carry - 1, carry)])
     return [(carry, (points[carry] - points[carry - 1]) / lsb - 1.0) for carry in carries]
+
+
+def endpoint_inl(points, codes):
+    """INL at the given codes against the endpoint line through V(0) and V(1023), in its LSB."""
+    need(points, [0, CODES - 1, *codes])
+    bad = [code for code in (0, CODES - 1, *codes) if not math.isfinite(points[code])]
+    if bad:
+        raise SweepError(f"value not finite at code {bad[0]}")
+    lsb = endpoint_lsb(points)
+    return {code: (points[code] - points[0]) / lsb - code for code in codes}
+
+
+def midcode_error(transistors, model):
+    """Endpoint INL of the transistors and of the model at the 64 mid-segment codes 16p + 8.
+
+    Returns rows (code, transistors_lsb, model_lsb, model - transistors) and the largest
+    |model - transistors|; each sweep is on its own endpoint line.
+    """
+    measured = endpoint_inl(transistors, MIDCODES)
+    modelled = endpoint_inl(model, MIDCODES)
+    rows = [(code, measured[code], modelled[code], modelled[code] - measured[code])
+            for code in MIDCODES]
+    return rows, max(abs(row[3]) for row in rows)
 
 
 def dnl_inl(points):

@@ -126,3 +126,63 @@ def test_nan_raises(tmp_path):
     path.write_text("0 nan\n")
     with pytest.raises(dnl.SweepError):
         dnl.read_points(str(path))
+
+
+def midcode_points(shift=None):
+    points = {code: ideal(code) for code in (0, 1023) + dnl.MIDCODES}
+    for code, lsb in (shift or {}).items():
+        points[code] += lsb * LSB
+    return points
+
+
+def test_midcodes_are_the_64_segment_middles():
+    assert dnl.MIDCODES[:3] == (8, 24, 40)
+    assert dnl.MIDCODES[-1] == 1016
+    assert len(dnl.MIDCODES) == 64
+
+
+def test_midcode_error_of_a_raised_model_code():
+    rows, error = dnl.midcode_error(midcode_points(), midcode_points({24: 0.1}))
+    assert error == pytest.approx(0.1, abs=1e-9)
+    assert rows[1] == pytest.approx((24, 0.0, 0.1, 0.1), abs=1e-9)
+
+
+def test_midcode_error_is_on_each_sweeps_own_endpoints():
+    # a model with 1 % more gain and an offset has the transistors' endpoint INL
+    model = {code: 0.3 + 1.01 * volts for code, volts in midcode_points({520: -0.2}).items()}
+    rows, error = dnl.midcode_error(midcode_points({520: -0.2}), model)
+    assert error == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("first, second", [(0.05, -0.12), (-0.12, 0.05)])
+def test_midcode_error_picks_the_larger_difference_in_both_orders(first, second):
+    transistors = midcode_points({40: 0.02, 600: -0.03})
+    model = midcode_points({40: 0.02 + first, 600: -0.03 + second})
+    _, error = dnl.midcode_error(transistors, model)
+    assert error == pytest.approx(0.12, abs=1e-9)
+    _, error = dnl.midcode_error(model, transistors)
+    assert error == pytest.approx(0.12, abs=1e-9)
+
+
+@pytest.mark.parametrize("code", [0, 1023, 8, 1016])
+def test_midcode_error_with_a_missing_code_fails(code):
+    model = midcode_points()
+    del model[code]
+    with pytest.raises(dnl.SweepError, match="missing"):
+        dnl.midcode_error(midcode_points(), model)
+    with pytest.raises(dnl.SweepError, match="missing"):
+        dnl.midcode_error(model, midcode_points())
+
+
+@pytest.mark.parametrize("code", [0, 1023, 504])
+def test_midcode_error_with_a_garbled_value_fails(code):
+    model = midcode_points()
+    model[code] = math.nan
+    with pytest.raises(dnl.SweepError, match="not finite"):
+        dnl.midcode_error(midcode_points(), model)
+
+
+def test_midcode_error_on_a_falling_sweep_fails():
+    model = {code: 3.0 - volts for code, volts in midcode_points().items()}
+    with pytest.raises(dnl.SweepError, match="falls"):
+        dnl.midcode_error(midcode_points(), model)

@@ -305,3 +305,23 @@ below are those whose record survives, and each names where it was seen and in w
 - Fix: none yet. The row stands on signoff/pending with its figures (one attempt). Next: probe
   the plate voltages at the reset, then shorten the plate's tracking or keep the fast current on
   until the plate has caught up.
+
+## F40: the mid-segment sweep at the configuration's tolerances stopped off the solution
+
+- What failed: the model's mid-segment deck (model/midcode.sp) steps the transistor path down
+  from code 1023 through the 64 codes 16p + 8 to code 0. At the configuration's reltol 1e-4 the
+  first step, from code 1023 to code 1016, stopped 66.574 uV (0.034 LSB) off the point that the
+  same sweep reaches at reltol 1e-7 and vntol 1e-9; the other 65 codes were within 5.9 uV (typ
+  sample 1, `signoff sim signoff/velt.toml modelmatch --corner typ`, 2026-12-25). Judged on that
+  sweep, the row model_midcode_match would have read solver tolerance as model error.
+- Cause: at reltol 1e-4 a point is accepted once the node voltages move less than 1e-4 of their
+  size between iterations, about 250 uV at the 2.5 V reference, so a step can be accepted that
+  far from its solution. Only the first step, from the operating point solved from scratch, ended
+  that far off; why that step and no other was not probed further.
+- Fix: the deck sweeps twice. The first sweep, at the configuration's tolerances, solves code
+  1023 from scratch as the carry deck does and so proves the mismatch sample (1 nV apart); the
+  second, at reltol 1e-7 and vntol 1e-9 as the path deck of the fit uses, is the one compared.
+  With it the worst model-to-transistor difference of endpoint INL over the 64 codes, 3 samples
+  a corner, is 0.000262 LSB at typ, 0.000264 at slow_cold, 0.000604 at slow_hot and 0.000473 at
+  fast_cold against the row's 0.15 LSB (`signoff sim signoff/velt.toml modelmatch --corner
+  CORNER -j 2`, one corner at a time, 2026-12-25; core extracted, other blocks schematic).
