@@ -50,7 +50,8 @@ rules: layout
 layout-png: layout
 	$(PYTHON) layout/plot.py build/layout/core.gds doc/core.png
 
-# each block's shortest bench at the specification's four crossings, outside CI (doc/crossings.md)
+# each block's shortest bench at the four crossings of process, supply and temperature that the
+# corners leave out, outside CI (doc/crossings.md)
 .PHONY: crossings
 crossings:
 	$(PYTHON) scripts/crossings.py

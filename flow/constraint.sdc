@@ -5,7 +5,7 @@
 # so that they are settled long before the latches close on the next falling edge of ld.
 # q and qmode drive the level shifters, which sample nothing: an output delay of 20 ns (20 %
 # of the cycle) stands for the shifters and the decoders behind them, and 0 ns at hold.
-# Edges of 1 ns at every input, as the specification's bench conditions give; 20 fF at each
+# Edges of 1 ns at every input, as the whole-IP benches drive the code and mode pins; 20 fF at each
 # output for a level shifter's input and its wire.
 current_design velt_ctrl
 

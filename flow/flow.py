@@ -3,7 +3,7 @@
 
 Copies the RTL and this folder's configuration into a work folder outside the repository (the
 run folder $SIGNOFF_DIR, or --dir), runs the flow there on two threads, times the final design
-with OpenSTA at the kit's slow and at its fast Liberty corner, one corner a session, with a 5 %
+with OpenSTA at the kit's slow and at its fast Liberty corner, one OpenSTA run a corner, with a 5 %
 derate, and counts the routing DRC violations and unrouted nets after detailed routing. Prints
 slack_slow_ns, slack_fast_ns (worst of setup and hold, ns) and violations. Exits non-zero, and
 prints no figure, when a step fails or a report or number is missing.
@@ -105,7 +105,7 @@ def main():
             if not (results / name).is_file():
                 raise FlowError(f"the flow wrote no {name}")
 
-        # Time the final design at each Liberty corner, one corner a session.
+        # Time the final design at each Liberty corner, one OpenSTA run a corner.
         slack = {}
         for corner, lib in CORNER_LIBS.items():
             env = dict(os.environ, VELT_LIB=f"{flow_home}/platforms/ihp-sg13g2/lib/{lib}",

@@ -1,5 +1,5 @@
 # Time velt_ctrl's final design at one Liberty corner with OpenSTA, 5 % derate, one corner a
-# session (env VELT_LIB: the corner's Liberty; VELT_RESULTS: the flow's results folder).
+# run (env VELT_LIB: the corner's Liberty; VELT_RESULTS: the flow's results folder).
 # Prints: VELT_STA setup=S hold=H unconstrained=U (ns, count).
 read_liberty $::env(VELT_LIB)
 read_verilog $::env(VELT_RESULTS)/6_final.v

@@ -29,7 +29,7 @@ VREFL, VREFH = 0.5, 2.5
 LSB_V = (VREFH - VREFL) / 1024
 FIGSIZE, DPI = (6.4, 4.0), 100
 
-# views of the rows: the specification's rows and the README's View column; {core} is the
+# views of the rows: the locked rows and the README's View column; {core} is the
 # core's view in the run (extracted or schematic)
 PATH = "velt_path on transistors, core {core}, other blocks schematic"
 MACRO = "velt: velt_ctrl synthesised on the kit's standard cells, velt_analog on transistors, core {core}, other blocks schematic"
@@ -116,7 +116,7 @@ def read_config(path):
     project = read_toml(path)
     parts = [("project", project)]
     if "include" in project:
-        parts.insert(0, ("specification", read_toml(ROOT / project["include"])))
+        parts.insert(0, ("locked", read_toml(ROOT / project["include"])))
     rows, corners = [], []
     for source, part in parts:
         corners += part.get("corner", [])
@@ -766,7 +766,7 @@ def document(args, run, run_text, core, rows, cells, corner_list, typ, sections)
         ["A", f"`signoff run` of velt's configuration, {run_text}", f"`{run}`"],
         ["B", f"{args.noise_run}", "`doc/noise.png`"],
         ["C", f"{args.core_run}", "`doc/core.png`"]]))
-    groups = [("Rows of the specification", lambda s: s["source"] == "specification" and not s.get("stretch")),
+    groups = [("Locked rows (signoff/velt.limits.toml)", lambda s: s["source"] == "locked" and not s.get("stretch")),
               ("Rows of the project", lambda s: s["source"] == "project" and not s.get("stretch")),
               ("Stretch rows, which gate nothing", lambda s: s.get("stretch"))]
     for title, keep in groups:

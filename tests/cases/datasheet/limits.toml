@@ -1,4 +1,4 @@
-# datasheet case: the specification's part, two corners and a few rows
+# datasheet case: the locked part, two corners and a few rows
 [[corner]]
 name = "typ"
 process = "tt"
