@@ -173,8 +173,8 @@ below are those whose record survives, and each names where it was seen and in w
 
 ## F12: the start-up fault passed the noise and phase-margin rows
 
-- What failed: with the bias start-up leg (xs1, xs2, xs3) removed, the planted fault of design
-  review finding DR3, the noise and phase-margin benches still printed their figures at typ, on
+- What failed: with the bias start-up leg (xs1, xs2, xs3) removed, the planted fault that
+  makes the master's zero-current state a DC solution, the noise and phase-margin benches still printed their figures at typ, on
   the working state: ibias_ua 2.63411, vn_100k_nv 41.964 and 42.312 nV/rtHz (cload 10p, 50p),
   pm_deg 67.995 to 76.165 (cload 10p, fast mode); `signoff sim signoff/velt.toml noise --corner
   typ` and `signoff sim signoff/velt.toml pm --corner typ --at cload=10p --at mode=1` on a patched
@@ -264,8 +264,8 @@ below are those whose record survives, and each names where it was seen and in w
   Each seed keeps the sample's eps profiles over the positions, with their mean replaced by the
   copies' mean, and adds one source and one sink deviation drawn from the copies' covariance.
   The copies gave eps_t sigma 1.50 to 2.59 %, eps_b sigma 0.96 to 1.24 %, and eps_t - eps_b sigma
-  1.67 to 2.27 % over typ, fast_cold and slow_hot (two samples each), against the architecture's
-  1.27 to 2.12 % and 0.68 to 1.13 % (Accuracy, with DR9). inl_p99_lsb, samples 1 and 2, before
+  1.67 to 2.27 % over typ, fast_cold and slow_hot (two samples each), against the 1.27 to 2.12 % and
+  0.68 to 1.13 % that the INL budget assumed. inl_p99_lsb, samples 1 and 2, before
   (commit c89d947) and after: typ 0.361, 0.415 and 0.417, 0.395; fast_cold 0.352, 0.419 and
   0.411, 0.383; slow_hot 0.365, 0.409 and 0.428, 0.407 LSB (`signoff sim signoff/velt.toml inl
   --corner CORNER --samples 2`, 2026-12-25). The planted fault comp_copy_width still fails the row
@@ -402,3 +402,23 @@ below are those whose record survives, and each names where it was seen and in w
 - Fix: the record ends 4.5 us after the edge (5 us), with a 10 ns largest step. The same run
   then gives 1.656371 us (falling) and 0.76156 us (rising), with 0.0095 mV of drift over the last
   2 us; a 5 us record at the old 2 ns step gave 1.655739 and 0.76217 us.
+
+## F40: the mid-segment sweep at the configuration's tolerances stopped off the solution
+
+- What failed: the model's mid-segment deck (model/midcode.sp) steps the transistor path down
+  from code 1023 through the 64 codes 16p + 8 to code 0. At the configuration's reltol 1e-4 the
+  first step, from code 1023 to code 1016, stopped 66.574 uV (0.034 LSB) off the point that the
+  same sweep reaches at reltol 1e-7 and vntol 1e-9; the other 65 codes were within 5.9 uV (typ
+  sample 1, `signoff sim signoff/velt.toml modelmatch --corner typ`, 2026-12-25). Judged on that
+  sweep, the row model_midcode_match would have read solver tolerance as model error.
+- Cause: at reltol 1e-4 a point is accepted once the node voltages move less than 1e-4 of their
+  size between iterations, about 250 uV at the 2.5 V reference, so a step can be accepted that
+  far from its solution. Only the first step, from the operating point solved from scratch, ended
+  that far off; why that step and no other was not probed further.
+- Fix: the deck sweeps twice. The first sweep, at the configuration's tolerances, solves code
+  1023 from scratch as the carry deck does and so proves the mismatch sample (1 nV apart); the
+  second, at reltol 1e-7 and vntol 1e-9 as the path deck of the fit uses, is the one compared.
+  With it the worst model-to-transistor difference of endpoint INL over the 64 codes, 3 samples
+  a corner, is 0.000262 LSB at typ, 0.000264 at slow_cold, 0.000604 at slow_hot and 0.000473 at
+  fast_cold against the row's 0.15 LSB (`signoff sim signoff/velt.toml modelmatch --corner
+  CORNER -j 2`, one corner at a time, 2026-12-25; core extracted, other blocks schematic).
