@@ -2,7 +2,6 @@
 .include ../spice/velt.spice
 .include latchpins.inc
 .include supplies.inc
-.include klu.inc
 .param start=512 next=512 first=1 tcode=0.5u tmode=1u cload=50p case=0
 .csparam case={case}
 

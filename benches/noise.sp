@@ -31,32 +31,40 @@ let ibias_up_ua = v(xdut.xbias.nr)[length(time) - 1]/33e3*1e6
 set t_up_us = $&t_up_us
 set ibias_up_ua = $&ibias_up_ua
 
-* give the op and the noise analysis every node again
-reset
-op
+* a start-up that ends off the master's window gives no figure, so the analyses are skipped
+* (the start-up fault's runs end here)
+let started = (t_up_us gt 24.99) & (ibias_up_ua gt 1.25) & (ibias_up_ua lt 5)
+set started = $&started
+if $started
+  * give the op and the noise analysis every node again
+  reset
+  op
 
-* running checks
-let ibias_ua = v(xdut.xbias.nr)/33e3*1e6
-let ibias_up_ua = $ibias_up_ua
-let up_ok = ($t_up_us gt 24.99) & (ibias_up_ua gt 1.25) & (ibias_up_ua lt 5) & (abs(ibias_ua - ibias_up_ua) lt 0.05*ibias_up_ua)
-let foot_pct = 100*(v(xdut.xcomp.foot) - v(vrefl))/(v(vrefh) - v(vrefl))
-let out_mv = 1000*(v(out) - v(xdut.dac))
-let alive = up_ok & (ibias_ua gt 1.25) & (ibias_ua lt 5) & (abs(foot_pct) lt 5) & (abs(out_mv) lt 5)
-echo "ibias_up_ua $&ibias_up_ua ibias_ua $&ibias_ua foot_pct $&foot_pct out_mv $&out_mv"
+  * running checks
+  let ibias_ua = v(xdut.xbias.nr)/33e3*1e6
+  let ibias_up_ua = $ibias_up_ua
+  let up_ok = ($t_up_us gt 24.99) & (ibias_up_ua gt 1.25) & (ibias_up_ua lt 5) & (abs(ibias_ua - ibias_up_ua) lt 0.05*ibias_up_ua)
+  let foot_pct = 100*(v(xdut.xcomp.foot) - v(vrefl))/(v(vrefh) - v(vrefl))
+  let out_mv = 1000*(v(out) - v(xdut.dac))
+  let alive = up_ok & (ibias_ua gt 1.25) & (ibias_ua lt 5) & (abs(foot_pct) lt 5) & (abs(out_mv) lt 5)
+  echo "ibias_up_ua $&ibias_up_ua ibias_ua $&ibias_ua foot_pct $&foot_pct out_mv $&out_mv"
 
-* density at 100 kHz, the 41st point of 20 a decade from 1 kHz
-noise v(vcap) vnoise dec 20 1k 1meg
-setplot op1
-let vn_nv = 1e9*noise1.onoise_spectrum[40]
-let f_ok = abs(noise1.frequency[40] - 1e5) lt 1
-let vint_uv = 1e6*noise2.onoise_total
+  * density at 100 kHz, the 41st point of 20 a decade from 1 kHz
+  noise v(vcap) vnoise dec 20 1k 1meg
+  setplot op1
+  let vn_nv = 1e9*noise1.onoise_spectrum[40]
+  let f_ok = abs(noise1.frequency[40] - 1e5) lt 1
+  let vint_uv = 1e6*noise2.onoise_total
 
-* figures only while the circuit runs
-if alive & f_ok
-  echo "vn_100k_nv = $&vn_nv"
-  echo "vn_int_uv = $&vint_uv"
+  * figures only while the circuit runs
+  if alive & f_ok
+    echo "vn_100k_nv = $&vn_nv"
+    echo "vn_int_uv = $&vint_uv"
+  else
+    echo "running checks fail, no figure"
+  end
 else
-  echo "running checks fail, no figure"
+  echo "start-up: t_up_us $t_up_us ibias_up_ua $ibias_up_ua off the window, no figure"
 end
 .endc
 .end

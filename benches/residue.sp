@@ -80,13 +80,11 @@ foreach m 0 1
   let top_worst = vecmax(eps_top)
   let bottom_worst = vecmax(eps_bottom)
   let worst = max(top_worst, bottom_worst)
-  let k = 0
-  while k lt 64
-    let top_k = eps_top[k]
-    let bottom_k = eps_bottom[k]
-    echo "mode $m k $&k: eps_top_pct $&top_k eps_bottom_pct $&bottom_k"
-    let k = k + 1
-  end
+
+  * both residues at each position; one print, since a script loop over the 64 positions
+  * took 5 s a mode in this plot of every node
+  echo "mode $m: eps_top_pct and eps_bottom_pct at positions 0 to 63"
+  print eps_top eps_bottom
   echo "mode $m checks: ibias_ua $&ibias_lo .. $&ibias_hi foot_pct_worst $&foot_worst out_mv_worst $&out_worst"
 
   * figure for this mode only when every position held the checks

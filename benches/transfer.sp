@@ -3,7 +3,6 @@
 .include latchpins.inc
 .include supplies.inc
 .include codes.inc
-.include klu.inc
 .param code=512 mode=1
 
 * macro and varactor load

@@ -235,7 +235,14 @@ clean-clone CI run of that commit.
        cases start from an operating point with exact plates and its mid-step case took a
        16 LSB step.
      - serious
-     - BUFFER_FIX
+     - Both plates of the quiet capacitor are held in fast mode: the output plate stays on out,
+       the gate plate on a replica of the output device's gate with a class-AB clamp that sinks
+       and sources a hop's plate current (F19 to F24). A fast-to-quiet edge connects the
+       capacitor through a set-reset latch once the output has stopped slewing (a detector on
+       the output device's current and on the falling-slew boost, held 0.3 us past its last
+       trip, armed only inside a window of ~2.4 us after the edge, F26), and drops the
+       first-stage current ~1 us later; quiet-to-fast acts at once. rst_n clears the latch to
+       code 0 in fast mode.
      - ``modechange`` cases 8 to 11 (full-scale up and down, the mode edge at the code edge and
        2.0 us after it), row mode_change_settle at every corner; the ``function`` bench's reset
        reading in fast mode, row function at every corner.

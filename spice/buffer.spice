@@ -119,7 +119,25 @@ XMYS yb sg vss vss sg13_hv_nmos w=12u l=4u ng=1 as=4.56p ad=4.56p ps=24.76u pd=2
 * hold the detector ~0.3 us past the slew, through the ringing that ends it
 XMYI1 ybb yb vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u $ minimum logic
 XMYI2 ybb yb vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
-XMYH yh ybb vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u $ charges yh at once
+XMYH yh ybb ye vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u $ charges yh at once
+XMYE ye fwb vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u $ arms the detector inside the window only
+XMYK yh fwb vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u $ holds yh low outside the window, bias or not
+* detector window, ~2.4 us after a fast-to-quiet edge: fw follows fast through 400 kohm and
+* 8 pF (tau 3.2 us), so the detector can block the set only while a hop of that edge slews.
+* Outside the window yh is low and the set is not blocked whatever the amplifier and the bias
+* do, so in quiet mode the latch has the one state (conn high) that the transient reaches, and
+* the operating point is found (design failures, F26).
+XRW1 fast fw1 vss rppd w=1u l=190u $ eight 50 kohm units: 400 kohm
+XRW2 fw1 fw2 vss rppd w=1u l=190u
+XRW3 fw2 fw3 vss rppd w=1u l=190u
+XRW4 fw3 fw4 vss rppd w=1u l=190u
+XRW5 fw4 fw5 vss rppd w=1u l=190u
+XRW6 fw5 fw6 vss rppd w=1u l=190u
+XRW7 fw6 fw7 vss rppd w=1u l=190u
+XRW8 fw7 fw vss rppd w=1u l=190u
+XCW fw vss cap_cmim w=73u l=73u $ 8 pF
+XMWI1 fwb fw vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u $ minimum logic
+XMWI2 fwb fw vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
 XMYD yh sg vss vss sg13_hv_nmos w=4u l=4u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u $ 2.5 uA: 0.5 pF past the NOR threshold in ~0.3 us
 XCY yh vss cap_cmim w=18u l=18u $ 0.5 pF
 * set = NOR(yh, fd0)

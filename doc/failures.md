@@ -391,6 +391,52 @@ below are those whose record survives, and each names where it was seen and in w
   the edge, in the mode after it) and the extractor requires the trace inside the band over the
   record's last 2 us.
 
+## F26: the quiet-mode operating point failed with the slew detector in the buffer
+
+- What failed: with the slew detector and the reset latch in the buffer, the noise bench gave no
+  figure at slow_cold (`signoff sim signoff/velt.toml noise --corner slow_cold`, 2026-12-25):
+  after the start-up transient (ibias 2.197 uA), the operating point in quiet mode failed the
+  direct Newton solve, gmin stepping and source stepping, and ngspice's transient operating
+  point settled the bias at zero current. Fast mode solved at once at every corner.
+- Tried, in hand copies of the noise run at slow_cold, typ, slow_hot and fast_cold: gmin steps
+  of 4 instead of 10 (slow_cold and typ solved, slow_hot and fast_cold did not); a 100 Gohm node
+  shunt instead of 1 Tohm (slow_cold and typ only); pivot thresholds 0.1 and 0.5 and the KLU
+  solver (slow_hot only); ngspice's transient operating point (`optran`, with and without its
+  supply ramp: the bias stayed at zero current); node sets from the start-up's final state, for
+  every node or for the latch alone: fast_cold still failed, and where they solved, the noise
+  analysis read 8.35 nV/rtHz at slow_hot against 41.83 from the same operating point without
+  them, so node sets are kept out of the noise decks.
+- Cause: forcing yh low made the direct solve converge at fast_cold with no stepping, and
+  forcing conn high did the same. From its first guess the solver passes through states where
+  the amplifier is railed, the detector holds yh high, the set is blocked and the latch is free
+  to sit in either state, so the quiet operating point's one latch state (conn high, which the
+  transient reaches) cannot be followed. Gating the detector with conn alone still failed at
+  fast_cold, since the free latch states have conn low.
+- Fix: the detector is armed only inside a window of ~6 us after a fast-to-quiet edge (fw,
+  charged at once in fast mode and emptied by 0.5 uA from 2 pF). In quiet mode outside the
+  window yh is low whatever the amplifier does, so the set is not blocked and the latch has one
+  state. The quiet operating point then solved in the direct Newton solve at all four corners,
+  with 40.32, 34.08, 41.83 and 42.21 nV/rtHz at 100 kHz (fast_cold, slow_cold, slow_hot, typ;
+  hand copies of the noise runs, 2026-12-25).
+
+## F27: KLU failed the whole macro's operating points once the detector window was in
+
+- What failed: with the detector window of F26, `signoff sim signoff/velt.toml modechange
+  --corner slow_cold --at case=0,3,6,7,9,11` gave no figure for cases 0 and 3: the operating
+  point at code 0 in fast mode (case 0's start, case 3's final state) failed direct Newton, gmin
+  stepping, source stepping and the transient operating point, with singular-matrix warnings at
+  the internal noise node of a latch PMOS in velt_ctrl (2026-12-25). Before the window, a run at
+  the same corner had failed other cases (3, 6, 7, 9 and 11 among them) in the same way, and one
+  a session earlier had solved all twelve: which operating points fail moves with any change.
+- Cause: on the whole macro every operating point is a gmin ramp through the cross-coupled level
+  shifters and the latch's cells (kit notes); under KLU the ramp stopped at the near-singular
+  steps that the warnings name, where the same runs under Sparse went on. Why KLU stops there
+  and Sparse does not was not probed further.
+- Fix: the benches of the whole macro (function, idd, mode change, step, transfer) use Sparse.
+  Cases 0 and 3 at slow_cold then gave 0.651 and 0.266 us, and cases 2, 5, 8 and 10 at
+  fast_cold, which had failed under KLU, 0.397, 0.120, 1.003 and 0.386 us (2026-12-25). The
+  path and shifter benches, whose operating points solve without the shifters' ramp, keep KLU.
+
 ## F30: the step bench gave no figure once settle.py asked for a flat tail
 
 - What failed: `signoff sim signoff/velt.toml step --corner slow_cold` with the record ending
