@@ -55,6 +55,10 @@ xdut vdd vddd 0 vrefh vrefl d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 mode ld rst_n out velt
 rload out vcap 1k
 cload vcap 0 50p
 
+* hold the latch and shifter nodes at the start state (the complement, quiet) for the operating point
+.param ic_code={1023-code} ic_mode=0
+.include holdlogic.inc
+
 .control
 set numdgt=10
 save v(vcap) v(out) v(vrefh) v(vrefl) v(xdut.xa.xp.dac) v(xdut.xa.xp.xbias.nr) v(xdut.xa.xp.xcomp.foot)

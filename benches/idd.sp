@@ -35,6 +35,10 @@ xdut vdd vddd 0 vrefh vrefl d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 mode ld rst_n out velt
 rload out vcap 1k
 cload vcap 0 50p
 
+* hold the latch and shifter nodes at the code for the operating point
+.param ic_code={code} ic_mode=1
+.include holdlogic.inc
+
 .control
 set numdgt=10
 foreach c 0 512 1023

@@ -36,6 +36,10 @@ xdut vdd vddd 0 vrefh vrefl d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 mode ld rst_n out velt
 rload out vcap 1k
 cload vcap 0 {cload}
 
+* hold the latch and shifter nodes at the start state for the operating points
+.param ic_code={start} ic_mode={first}
+.include holdlogic.inc
+
 .control
 set numdgt=10
 
@@ -93,8 +97,10 @@ else
     alterparam start = $&n
     alterparam first = $&mf
     reset
-    op
-    let vfin = v(vcap)
+    * the operating point at the start of a 2 ns transient, so that holdlogic.inc holds the
+    * latch and shifter nodes at the final code and mode
+    tran 1n 2n
+    let vfin = v(vcap)[0]
     echo "case $&case: final operating point vcap $&vfin V"
     echo "$&vfin" > mc_final.txt
   else

@@ -34,6 +34,10 @@ xdut vdd vddd 0 vrefh vrefl d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 mode ld rst_n out velt
 rload out vcap 1k
 cload vcap 0 {cload}
 
+* hold the latch and shifter nodes at the start state for the operating point
+.param ic_code={1023*(1-up)} ic_mode=1
+.include holdlogic.inc
+
 .control
 set numdgt=10
 foreach dir 1 0

@@ -437,6 +437,25 @@ below are those whose record survives, and each names where it was seen and in w
   fast_cold, which had failed under KLU, 0.397, 0.120, 1.003 and 0.386 us (2026-12-25). The
   path and shifter benches, whose operating points solve without the shifters' ramp, keep KLU.
 
+## F28: the whole macro's operating points failed at some codes and corners under Sparse too
+
+- What failed: on Sparse (F27), `signoff sim signoff/velt.toml modechange --corner slow_hot
+  --at case=7,8,9,11` gave no figure for cases 7 and 11: the start state's operating point
+  (quiet at code 0; fast at code 1023) failed gmin stepping, source stepping and the transient
+  operating point (2026-12-25). Node sets on the shifters' and the latch's nodes from the code
+  did not make the direct solve converge and made the operating point slower (45 s against
+  35 s, case 0, slow_cold).
+- Cause: the level shifters' cross-coupled nodes and the latch's cells are bistable, so the
+  operating point of the whole macro is a gmin ramp (kit notes) that ends on a singular step at
+  some codes and corners; node sets steer only the first iterations.
+- Fix: benches/holdlogic.inc holds the latch's outputs and each shifter's two latch nodes at the
+  levels of the deck's start state with .ic lines (held while the operating point is solved,
+  free in the transient); function, idd, mode change, step and transfer include it, and an
+  operating point that a figure reads (the mode change's final state, each transfer code) is the
+  first point of a 2 ns transient. All twelve mode-change cases at slow_hot then solved both
+  operating points (case 9's figure is F29's), with idd (359.931 uA at typ) and transfer at
+  code 0 (1.6695 LSB at typ) as before (2026-12-25).
+
 ## F30: the step bench gave no figure once settle.py asked for a flat tail
 
 - What failed: `signoff sim signoff/velt.toml step --corner slow_cold` with the record ending
