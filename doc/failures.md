@@ -456,6 +456,45 @@ below are those whose record survives, and each names where it was seen and in w
   operating points (case 9's figure is F29's), with idd (359.931 uA at typ) and transfer at
   code 0 (1.6695 LSB at typ) as before (2026-12-25).
 
+## F29: after a full-scale hop down with the mode edge, vcap stays ~1 LSB high at slow_hot
+
+- What failed: case 9 of the mode-change bench (1023 to 0 in fast mode, the fast-to-quiet edge
+  at the code edge) gave no figure at slow_hot: the capacitor connects 0.9 us after the edge,
+  vcap rises to 3.7 LSB above the final state's operating point 1.1 us after the edge and is
+  still 1.0 LSB above it 3.9 us after the edge, the record's end (`signoff sim
+  signoff/velt.toml modechange --corner slow_hot --at case=9`, 2026-12-25). The other eleven
+  cases at slow_hot met the row, worst case 8 at 1.949 us; at typ case 9 gave 1.676 us.
+- Cause, from the record's last point against the final operating point, node by node: the sink
+  gate sg is 1.85 mV low, the filter chain sf1 to sf3 below it by 0.6 to 1.4 mV, so sg is still
+  recharging through the filter's 200 kohm (tau 8 us); g1 is 2.0 mV high and out 1.84 mV high.
+  The hop's 2 V fall on out pulls sg down through the sink devices' gate-drain capacitance
+  (~40 fF against 40 pF), and the quiet loop, whose gain is only ~2.5 at the 20 kHz of that
+  recovery (16 uS against 50 pF), leaves most of the sink's current error on out.
+- Attempt 1: the detector's hold lengthened from 0.3 to ~0.6 us (yh sink 1.25 uA), so that the
+  capacitor connects after the fast loop's ringing: case 9 still 0.7 LSB high at the record's
+  end, case 8 1.808 us (hand copies of the slow_hot runs, 2026-12-25). Not kept.
+
+## F31: a ~1 us detector hold left case 9 as it was
+
+- What failed: with the detector's hold at ~1 us (yh sink 0.75 uA), case 9 at slow_hot was still
+  0.7 LSB above its final value at the record's end, and case 8 gave no figure (-1.2 LSB 1.9 us
+  after the edge; hand copies of the slow_hot runs, 2026-12-25).
+- Cause: the later connection only moves the connection's own bump later; the error that
+  remains is the sink gate's slow return of F29, which the connection time does not touch.
+- Fix: none; not kept (attempt 2 at F29).
+
+## F32: tying the sink gate to the master's diode in fast mode did not speed its return
+
+- What failed: with an NMOS switch from ibias to sg, on while slow is high (fast mode and ~1 us
+  after the connection), case 9 at slow_hot ended 1.02 LSB above its final value and case 8 gave
+  1.866 us (`signoff sim signoff/velt.toml modechange --corner slow_hot --at case=8,9`,
+  2026-12-25).
+- Cause: sg still sat 1.3 mV low 1.5 us after the hop with the switch on, so the master's
+  diode node carried the same error and came back no faster; why that node is as slow was not
+  probed further.
+- Fix: none; not kept (attempt 3 at F29). Not yet tried: a cascode on the sink, which takes the
+  output's swing off its gate capacitance but needs headroom at 0.5 V out.
+
 ## F30: the step bench gave no figure once settle.py asked for a flat tail
 
 - What failed: `signoff sim signoff/velt.toml step --corner slow_cold` with the record ending
