@@ -59,9 +59,9 @@ Only SIGNOFF PASS is signed off. Every row met at every corner it names except f
 Which view each figure comes from: the benches on velt_path and the whole-macro benches simulate
 the core (cstring, dec4, compout) from the extraction of `build/layout/core.gds` (capacitance
 only) and every other analog block from its schematic with estimated wire loads, which
-signoff's status column calls "on the schematic". The function, transfer, step and
-supply-current benches hold velt, with velt_ctrl's synthesised netlist on the kit's standard
-cells; the mode-change, power-up and stress benches hold velt_analog. comp_residue comes from
+signoff's status column calls "on the schematic". The function, transfer, step,
+supply-current and mode-change benches hold velt, with velt_ctrl's synthesised netlist on the
+kit's standard cells; the power-up and stress benches hold velt_analog. comp_residue comes from
 the residue bench's path rebuilt from the core's schematic parts. inl is the Verilog-A model
 with parameters from that run's block simulations, model_dnl_match compares it with the
 transistors' carry DNL, ctrl_bench is velt_ctrl's RTL in Icarus, and the flow rows are its routed
@@ -127,6 +127,21 @@ LVS matched, area 10830 um^2; `make rules` found 0 LU.b and 0 wide-metal spacing
   `scripts/rules.py` stands in and finds none on the core. This stands on `signoff/pending` as a
   'tool:' row under core:drc, and signoff notes that nothing fails under it.
 
+## The buffer's two modes
+
+The buffer (`spice/buffer.spice`) is a folded-cascode amplifier with both input pairs and a
+class-A output (150 uA). In fast mode its first stage runs at 16 uA with a 3.5 pF Miller
+capacitor (GBW ~3.4 MHz) and a class-B boost that sinks up to 360 uA on a falling hop; in quiet
+mode the first stage runs at 0.8 uA and a 50 pF Miller capacitor is switched in at its gate
+plate (loop ~50 kHz). In fast mode both plates of that capacitor are held: the output plate
+stays on out, and the gate plate sits on a replica of the output device's gate with a class-AB
+clamp that sources and sinks a hop's plate current. A fast-to-quiet edge connects the capacitor
+through a set-reset latch once fast has been low for ~0.15 us and the output has stopped
+slewing (a detector on the output device's current and on the boost, held 0.3 us past its last
+trip and armed only within ~2.4 us of the edge), and drops the first-stage current ~1 us later;
+quiet-to-fast acts at once. The design failures F18 to F29 and F31 to F32 record how it got
+there.
+
 ## The drawn core
 
 ![velt's drawn core](doc/core.png)
@@ -163,8 +178,11 @@ ctrl-netlist` synthesises it with the flow's own synthesis step and writes
 `build/ctrl/velt_ctrl.spice` (eleven sg13g2_dlhrq_1 latches with the kit's cell subcircuits,
 `scripts/ctrl_netlist.py`). The function, transfer, step, supply-current and staircase benches
 drive velt with ld and rst_n held high through 1 kohm; the function bench then pulls rst_n low
-with the code still on the pins and reads vcap against code 0 in fast mode 2.5 us later.
-The mode-change, power-up and stress benches drive velt_analog, the macro below the latch.
+with the code still on the pins and reads vcap against code 0 in fast mode 2.5 us later. The
+mode-change bench drives velt too, so that a code edge and a mode edge in the same instant are
+one latch event. The power-up and stress benches drive velt_analog, the macro below the latch.
+Every bench of velt holds the latch's outputs and the shifters' latch nodes at its start state
+while the operating point is solved (`benches/holdlogic.inc`, failure F28).
 
 `make ctrl` runs the self-checking bench `tb/velt_ctrl_tb.sv` in Icarus (a reference model,
 random sequences from a fixed seed and a reset test that fails on any x or z output), and `make
@@ -190,7 +208,9 @@ the buffer deck gives loop gain and noise in both modes. The `inl` bench (`make 
 independent copies of the compensation source (`model/mirror.sp`) for the mirror spread, then
 runs all 1024 codes on the model over 200 fixed seeds, with the units drawn at the sigma of the
 kit's rppd mismatch card, and prints the 99th percentile of the worst endpoint INL. The
-`modelmatch` bench compares the model's carry DNL with the transistors' on the same sample.
+`modelmatch` bench compares the model's carry DNL with the transistors' on the same sample
+(row model_dnl_match), and the endpoint INL at the 64 mid-segment codes 16p + 8, which the fit
+never sees, on that sample too (row model_midcode_match).
 
 ## Use
 

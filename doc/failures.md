@@ -464,12 +464,13 @@ below are those whose record survives, and each names where it was seen and in w
   still 1.0 LSB above it 3.9 us after the edge, the record's end (`signoff sim
   signoff/velt.toml modechange --corner slow_hot --at case=9`, 2026-12-25). The other eleven
   cases at slow_hot met the row, worst case 8 at 1.949 us; at typ case 9 gave 1.676 us.
-- Cause, from the record's last point against the final operating point, node by node: the sink
-  gate sg is 1.85 mV low, the filter chain sf1 to sf3 below it by 0.6 to 1.4 mV, so sg is still
-  recharging through the filter's 200 kohm (tau 8 us); g1 is 2.0 mV high and out 1.84 mV high.
-  The hop's 2 V fall on out pulls sg down through the sink devices' gate-drain capacitance
-  (~40 fF against 40 pF), and the quiet loop, whose gain is only ~2.5 at the 20 kHz of that
-  recovery (16 uS against 50 pF), leaves most of the sink's current error on out.
+- Cause, not found. Observed: the capacitor connects while the gate plate (held on the replica)
+  and g1 differ by ~1.3 mV and out is still 2 LSB above its final value after the hop's
+  undershoot; within 0.2 us of the connection g1 rises 6 mV and out 4 mV, and the rest decays at
+  about the quiet loop's speed (tau ~3 us). At the record's end the sink gate sg is also 1.85 mV
+  low, still recharging through its 200 kohm filter (tau 8 us) after the hop pulled it down
+  through the sink devices' gate-drain capacitance; F33 shows that this is not what holds out
+  high.
 - Attempt 1: the detector's hold lengthened from 0.3 to ~0.6 us (yh sink 1.25 uA), so that the
   capacitor connects after the fast loop's ringing: case 9 still 0.7 LSB high at the record's
   end, case 8 1.808 us (hand copies of the slow_hot runs, 2026-12-25). Not kept.
@@ -479,8 +480,8 @@ below are those whose record survives, and each names where it was seen and in w
 - What failed: with the detector's hold at ~1 us (yh sink 0.75 uA), case 9 at slow_hot was still
   0.7 LSB above its final value at the record's end, and case 8 gave no figure (-1.2 LSB 1.9 us
   after the edge; hand copies of the slow_hot runs, 2026-12-25).
-- Cause: the later connection only moves the connection's own bump later; the error that
-  remains is the sink gate's slow return of F29, which the connection time does not touch.
+- Cause: the later connection only moves the step that follows it later (F29); the step and
+  its slow return stay.
 - Fix: none; not kept (attempt 2 at F29).
 
 ## F32: tying the sink gate to the master's diode in fast mode did not speed its return
@@ -492,8 +493,19 @@ below are those whose record survives, and each names where it was seen and in w
 - Cause: sg still sat 1.3 mV low 1.5 us after the hop with the switch on, so the master's
   diode node carried the same error and came back no faster; why that node is as slow was not
   probed further.
-- Fix: none; not kept (attempt 3 at F29). Not yet tried: a cascode on the sink, which takes the
-  output's swing off its gate capacitance but needs headroom at 0.5 V out.
+- Fix: none; not kept (attempt 3 at F29).
+
+## F33: the sink gate tied to the master's diode through the detector window
+
+- What failed: the switch of F32 driven from the window node fw in place of slow, so that it
+  stays on ~3 us after the edge: case 9 at slow_hot still ended 1.87 mV (0.96 LSB) above its
+  final value, and case 9 at typ slowed from 1.676 to 1.850 us (`signoff sim signoff/velt.toml
+  modechange --corner slow_hot --at case=8,9`, and at typ, 2026-12-25).
+- Cause: at the record's end sg was now 0.97 mV low instead of 1.85, yet out was as high as
+  before, so the sink gate's slow return is not what holds out high in F29.
+- Fix: none; not kept (attempt 4 at F29). Not yet probed: the connection's own step, from the
+  gate plate's ~1.3 mV mismatch to g1 and from the first-stage current's drop while out is
+  still 2 LSB off after the hop's undershoot.
 
 ## F30: the step bench gave no figure once settle.py asked for a flat tail
 
