@@ -425,13 +425,14 @@ below are those whose record survives, and each names where it was seen and in w
   --corner slow_cold --at case=0,3,6,7,9,11` gave no figure for cases 0 and 3: the operating
   point at code 0 in fast mode (case 0's start, case 3's final state) failed direct Newton, gmin
   stepping, source stepping and the transient operating point, with singular-matrix warnings at
-  the internal noise node of a latch PMOS in velt_ctrl (2026-12-25). Before the window, a run at
-  the same corner had failed other cases (3, 6, 7, 9 and 11 among them) in the same way, and one
-  a session earlier had solved all twelve: which operating points fail moves with any change.
+  the internal noise node of a latch PMOS in velt_ctrl (2026-12-25). With an earlier form of the
+  window (fw emptied by a current from the sink gate), a run at the same corner had failed cases
+  0, 3, 6, 7, 9 and 11 in the same way, and a run on the buffer of F24 had solved all twelve:
+  which operating points fail moves with any change.
 - Cause: on the whole macro every operating point is a gmin ramp through the cross-coupled level
-  shifters and the latch's cells (kit notes); under KLU the ramp stopped at the near-singular
-  steps that the warnings name, where the same runs under Sparse went on. Why KLU stops there
-  and Sparse does not was not probed further.
+  shifters and the latch's cells (31 to 35 s an operating point, case 0 at slow_cold); under
+  KLU the ramp stopped at the near-singular steps that the warnings name, where the same runs
+  under Sparse went on. Why KLU stops there and Sparse does not was not probed further.
 - Fix: the benches of the whole macro (function, idd, mode change, step, transfer) use Sparse.
   Cases 0 and 3 at slow_cold then gave 0.651 and 0.266 us, and cases 2, 5, 8 and 10 at
   fast_cold, which had failed under KLU, 0.397, 0.120, 1.003 and 0.386 us (2026-12-25). The
@@ -446,7 +447,7 @@ below are those whose record survives, and each names where it was seen and in w
   did not make the direct solve converge and made the operating point slower (45 s against
   35 s, case 0, slow_cold).
 - Cause: the level shifters' cross-coupled nodes and the latch's cells are bistable, so the
-  operating point of the whole macro is a gmin ramp (kit notes) that ends on a singular step at
+  operating point of the whole macro is a gmin ramp that ends on a singular step at
   some codes and corners; node sets steer only the first iterations.
 - Fix: benches/holdlogic.inc holds the latch's outputs and each shifter's two latch nodes at the
   levels of the deck's start state with .ic lines (held while the operating point is solved,
