@@ -412,12 +412,16 @@ below are those whose record survives, and each names where it was seen and in w
   to sit in either state, so the quiet operating point's one latch state (conn high, which the
   transient reaches) cannot be followed. Gating the detector with conn alone still failed at
   fast_cold, since the free latch states have conn low.
-- Fix: the detector is armed only inside a window of ~6 us after a fast-to-quiet edge (fw,
-  charged at once in fast mode and emptied by 0.5 uA from 2 pF). In quiet mode outside the
-  window yh is low whatever the amplifier does, so the set is not blocked and the latch has one
-  state. The quiet operating point then solved in the direct Newton solve at all four corners,
-  with 40.32, 34.08, 41.83 and 42.21 nV/rtHz at 100 kHz (fast_cold, slow_cold, slow_hot, typ;
-  hand copies of the noise runs, 2026-12-25).
+- Fix: the detector is armed only inside a window after a fast-to-quiet edge, and outside it
+  an NMOS holds yh low. A first form of the window (fw charged at once in fast mode and emptied
+  by 0.5 uA from the sink gate into 2 pF, ~6 us) solved the quiet operating point in the direct
+  Newton solve at all four corners, with 40.32, 34.08, 41.83 and 42.21 nV/rtHz at 100 kHz
+  (fast_cold, slow_cold, slow_hot, typ; hand copies of the noise runs, 2026-12-25), but its fw
+  hangs on the bias, so it is not defined while the bias is off. The kept form takes fw from
+  fast through 400 kohm and 8 pF (tau 3.2 us, window ~2.4 us), so that in quiet mode the latch
+  is set and conn high whatever the amplifier and the bias do. With it the noise bench gave
+  40.65 nV/rtHz and 25.22 uV at fast_cold (cload 50p), 42.21 and 28.91 at typ, and the phase
+  margin bench 66.9 to 90.2 degrees at slow_cold (`signoff sim`, 2026-12-25).
 
 ## F27: KLU failed the whole macro's operating points once the detector window was in
 
