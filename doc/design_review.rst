@@ -268,7 +268,15 @@ clean-clone CI run of that commit.
      - CI past its ceiling: a clean-clone run of 8616869 took 65 minutes 54 seconds, and the
        README's run line was written before its own run ended.
      - serious
-     - CI_FIX
+     - The quiet operating points solve in the direct Newton solve once the detector is armed
+       only in its window (F26), so the phase-margin runs fell from a median of 194 s to 41 s
+       and the noise runs from 102 s to 39 s; the phase-margin crossing is found by vector
+       operations and the residue bench prints its positions with one print, where script
+       loops over a plot of every node took ~6 s a code; the noise and phase-margin benches
+       skip their analyses after a failed start-up, so the planted no-start-up faults end after
+       it; the function bench's record is 7 us in place of 40 us. The clean-clone run of
+       25dcb32 took 2657 s (spec stage 2013 s, faults 602 s), exit status 0, with 289
+       core-minutes in all, against 375 core-minutes of the deck runs alone at 831c329.
      - The README's run line and ``doc/bench_times.md``, both from a completed clean-clone run.
    * - R13
      - Project files cited sections of documents outside the repository and spoke of the work's

@@ -62,7 +62,7 @@ ROWS = {
     "noise_integrated": ("Integrated output noise, 1 kHz to 1 MHz, quiet mode", PATH),
     "offset_sigma": ("Untrimmed buffer offset, sigma over samples", PATH),
     "shifter_levels": ("Level-shifter outputs at a wrong rail", MACRO),
-    "mode_change_settle": ("Settling after a mode edge", ANALOG),
+    "mode_change_settle": ("Settling after a mode edge", MACRO),
     "gate_stress": ("Largest gate-source voltage", ANALOG),
     "gate_drain_stress": ("Largest gate-drain voltage", ANALOG),
 }
@@ -198,6 +198,43 @@ def read_values(run):
             raise DatasheetError(f"{path}:{number_}: {len(line)} fields, expected 5")
         records.append((line[0], line[1], number(line[2], f"{path}:{number_}"), line[3]))
     return records
+
+
+def read_unmeasured(run):
+    """Rows that signoff judged with some runs giving no value: {row: signoff's text}."""
+    report = json.loads(need_file(run / "report.json").read_text())
+    items = report["checks"]["spec"].get("items", [])
+    return {item["name"]: item.get("text", "") for item in items
+            if item.get("status") == "error" and " runs gave no value" in item.get("text", "")}
+
+
+def partial_row(run, spec, corners, text):
+    """Table cells of a row that some runs left without a value: the worst of the values that its
+    runs printed (each run folder's run.log and post.log), and the runs without one, from signoff's
+    text. Such a row is not met."""
+    match = re.match(r"(\d+) of (\d+) runs gave no value: at ([^,]+),", text)
+    if not match:
+        raise DatasheetError(f"row {spec['name']}: signoff's text {text!r} not understood")
+    name = spec["figure"].split(".", 1)[1]
+    values = []
+    for corner, folders in corner_folders(run, spec["bench"], corners, key=spec["name"]).items():
+        for folder in folders:
+            found = []
+            for log in ("run.log", "post.log"):
+                if (folder / log).is_file():
+                    found += log_figures(folder / log, name)
+            rest = folder.name[len(corner):].strip("_").split("_")
+            where = " ".join([corner] + [f"{rest[i]}={rest[i + 1]}" for i in range(0, len(rest) - 1, 2)])
+            values += [(value, where) for value in found]
+    if not values:
+        raise Missing(spec["name"], f"row {spec['name']} (bench {spec['bench']}) has no figure in this run")
+    worst = worst_value([value for value, _ in values], spec.get("min"), spec.get("max"))
+    where = next(place for value, place in values if value == worst)
+    least, greatest = min(v for v, _ in values), max(v for v, _ in values)
+    return {"about": spec["about"], "limit": limit_text(spec), "worst": short(worst),
+            "unit": spec.get("unit", ""), "where": where, "least": short(least), "greatest": short(greatest),
+            "margin": "", "status": f"not measured at {match.group(1)} of {match.group(2)} runs ({match.group(3)})",
+            "partial": True}
 
 
 def parse_where(text, corners):
@@ -517,6 +554,8 @@ def status_text(cells, spec):
     if cells is None:
         return "not in this run"
     status = cells["status"]
+    if cells.get("partial"):
+        return f"missed: no figure {status[len('not measured '):]}; worst of the others given"
     if not cells["worst"].strip() or status.startswith("not measured"):
         return "not in this run"
     word = status.split()[0]
@@ -553,6 +592,15 @@ def build_into(args, run, final, out, allowed, rows, corners, corner_list, typ, 
     """Draw the plots into out, a scratch folder, and move them with datasheet.md into final once
     every input was found."""
     missing = []
+
+    # rows that some runs left without a value: the worst of the others, marked missed
+    for name, text in read_unmeasured(run).items():
+        spec = next((spec for spec in rows if spec["name"] == name), None)
+        if spec is not None and status_text(cells.get(name), spec) == "not in this run":
+            try:
+                cells[name] = partial_row(run, spec, corners, text)
+            except Missing as error:
+                missing.append(error)
 
     # find the rows without a figure
     for spec in rows:

@@ -291,3 +291,39 @@ def test_worst_value_needs_a_limit_and_a_value():
         datasheet.worst_value([1.0])
     with pytest.raises(datasheet.DatasheetError):
         datasheet.worst_value([], -5, 5)
+
+
+def write_cases(run, values):
+    """Mode-change run folders: one post.log a case, with its figure or without one."""
+    for folder, value in values.items():
+        path = run / "spec" / "modechange" / folder
+        path.mkdir(parents=True)
+        (path / "post.log").write_text("" if value is None else f"settle_us = {value}\n")
+
+
+MODE_SPEC = {"name": "mode_change_settle", "figure": "modechange.settle_us", "bench": "modechange",
+             "about": "after a mode edge", "max": 2.0, "unit": "us"}
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_row_with_runs_without_a_value_is_missed_with_the_worst_of_the_others(tmp_path, order):
+    cases = [("typ_case_0", 1.2), ("typ_case_9", None), ("slow_cold_case_0", 0.5), ("slow_cold_case_9", 1.9)]
+    write_cases(tmp_path, dict(cases if order == 0 else cases[::-1]))
+    text = "1 of 4 runs gave no value: at typ case=9, the post of bench modechange exited with 2"
+    cells = datasheet.partial_row(tmp_path, MODE_SPEC, ["typ", "slow_cold"], text)
+    assert (cells["worst"], cells["where"], cells["least"], cells["greatest"]) == ("1.9", "slow_cold case=9", "0.5", "1.9")
+    status = datasheet.status_text(cells, MODE_SPEC)
+    assert status.startswith("missed: no figure at 1 of 4 runs (typ case=9)")
+
+
+def test_row_without_a_value_in_any_run_stays_missing(tmp_path):
+    write_cases(tmp_path, {"typ_case_0": None, "slow_cold_case_0": None})
+    text = "2 of 2 runs gave no value: at typ case=0, the post of bench modechange exited with 2"
+    with pytest.raises(datasheet.Missing):
+        datasheet.partial_row(tmp_path, MODE_SPEC, ["typ", "slow_cold"], text)
+
+
+def test_unread_text_of_a_row_without_values_fails(tmp_path):
+    write_cases(tmp_path, {"typ_case_0": 1.0, "slow_cold_case_0": 1.0})
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.partial_row(tmp_path, MODE_SPEC, ["typ", "slow_cold"], "no value somewhere")

@@ -46,15 +46,18 @@ error, and the main curves.
 
 ## Results
 
-Run line: `bash .ci/run` in a fresh clone of commit 831c329 with an empty HOME, on 8 cores with
-eight runs at once, 2026-12-25; corners typ, slow_cold, slow_hot and fast_cold; 30 mismatch
-samples a corner for carry_dnl and offset_sigma, 2 for inl and 3 for model_dnl_match; wall time
-about 74 minutes (its fault stage still running when this README was written) (aim 30, ceiling 60); `signoff run signoff/core.toml` SIGNOFF PASS, `signoff run
-signoff/velt.toml` spec FAIL (18 of 19 items; the function row, which signoff/pending at that commit did not list); exit status not known when this README was written.
+Run line: `bash .ci/run` in a fresh clone of commit 25dcb32 with an empty HOME, on 8 cores with
+eight runs at once, 2026-12-25: wall time 44 minutes 17 seconds (2657 s; ceiling 60, aim 30),
+exit status 0; `signoff run signoff/core.toml` SIGNOFF PASS, `signoff run signoff/velt.toml`
+SIGNOFF OPEN (spec 19 of 20 items, the open one mode_change_settle, on `signoff/pending`).
+Corners typ, slow_cold, slow_hot and fast_cold; 30 mismatch samples a corner for carry_dnl and
+offset_sigma, 2 for inl and 3 for model_dnl_match and model_midcode_match. The spec stage took
+2013 s and the fault stage 602 s; all runs together 289 core-minutes (`doc/bench_times.md`).
 
 The run is pytest on the extractors and scripts, `make rules` on the drawn core, the latch's
 synthesis and the model's compilation, then `signoff run` on each configuration in `signoff/`.
-Only SIGNOFF PASS is signed off. Every row met at every corner it names except function: its code readings meet it, and its new reset reading misses it (below). Main's head lists that row on signoff/pending, so its run is to end SIGNOFF OPEN; that run was not made.
+Only SIGNOFF PASS is signed off. Every row is met at every corner it names except
+mode_change_settle, which misses at one of its 48 runs (below).
 
 Which view each figure comes from: the benches on velt_path and the whole-macro benches simulate
 the core (cstring, dec4, compout) from the extraction of `build/layout/core.gds` (capacitance
@@ -63,9 +66,10 @@ signoff's status column calls "on the schematic". The function, transfer, step,
 supply-current and mode-change benches hold velt, with velt_ctrl's synthesised netlist on the
 kit's standard cells; the power-up and stress benches hold velt_analog. comp_residue comes from
 the residue bench's path rebuilt from the core's schematic parts. inl is the Verilog-A model
-with parameters from that run's block simulations, model_dnl_match compares it with the
-transistors' carry DNL, ctrl_bench is velt_ctrl's RTL in Icarus, and the flow rows are its routed
-layout. The datasheet's results table names the view of each row.
+with parameters from that run's block simulations, model_dnl_match and model_midcode_match
+compare it with the transistors on the same sample, ctrl_bench is velt_ctrl's RTL in Icarus,
+and the flow rows are its routed layout. The datasheet (`doc/datasheet.md`, from this run)
+names the view of each row.
 
 The tables below are signoff's spec/table.md of the two configurations from that run, with a
 margin column (`python3 scripts/results_table.py TABLE.md`), the distance from the least or
@@ -78,27 +82,28 @@ velt (`signoff/velt.toml`):
 |---|---|---|---|---|---|---|---|---|
 | global tap shift with the channel string connected and compensated, worst tap over all 64 positions; transistors | at most 0.25 | 0.027967 | LSB | fast_cold | 0.022596 | 0.027967 | 0.222 | met on the schematic |
 | static current out of either global tap into the channel string, as a share of the channel current, times R1/R2; worst over all 64 positions | at most 1.6 | 0.084941 | % | slow_cold | 0.072902 | 0.084941 | 1.515 | met on the schematic |
-| DNL at each of the 63 global carry codes at the buffer input, endpoint LSB, with mismatch; extracted core once drawn | at least -0.5, at most 0.5 | -0.091541 | LSB | fast_cold sample 21 | -0.091541 | 0.079606 | 0.4085 | met on the schematic |
+| DNL at each of the 63 global carry codes at the buffer input, endpoint LSB, with mismatch; extracted core once drawn | at least -0.5, at most 0.5 | 0.079606 | LSB | slow_cold sample 8 | -0.074228 | 0.079606 | 0.4204 | met on the schematic |
 | worst INL over all codes at the buffer input, endpoint fit, 99th percentile of 200 model seeds; model parameters from this run's block simulations | at most 1 | 0.44399 | LSB | slow_cold sample 1 | 0.38325 | 0.44399 | 0.556 | met on the schematic |
 | worst difference between the model's and the transistors' DNL over the 63 carry codes, same mismatch sample | at most 0.15 | 0.01066 | LSB | slow_cold sample 2 | 0.001743 | 0.01066 | 0.1393 | met on the schematic |
-| output noise density at the load capacitor, code 512, quiet mode, 100 kHz; load 1 kohm and cload | at most 60 | 42.312 | nV/rtHz | typ cload=50p | 33.823 | 42.312 | 17.69 | met on the schematic |
-| fast mode, code 0 to 1023, into 50 pF through 1 kohm: time from the code edge until the capacitor stays within 1 LSB of its final value; extracted core once drawn | at most 2 | 1.6559 | us | slow_cold | 0.43368 | 1.6559 | 0.3441 | met on the schematic |
-| buffer loop phase margin at codes 0, 512 and 1023, load 1 kohm and cload, in both modes | at least 50 | 65.649 | deg | slow_hot cload=50p mode=1 | 65.649 | 91.749 | 15.65 | met on the schematic |
-| fast mode, from vdd and vddd together, reference current excluded, at codes 0, 512 and 1023, from a transient | at most 400 | 317.57 | uA | typ | 308.69 | 317.57 | 82.43 | met on the schematic |
-| error of vcap from the ideal line (0.5 V plus code x 1.953 mV) at the code; whole macro with its logic, fast mode, 50 pF | at least -5, at most 5 | 1.6694 | LSB | typ code=0 | -1.5043 | 1.6694 | 3.331 | met on the schematic |
-| error of vcap from the ideal line at the code, reached from its bitwise complement by one edge at the pins in a transient; whole macro with its logic, fast mode, 50 pF | at least -5, at most 5 | 255.66 | LSB | slow_cold code=0 | -1.7617 | 255.66 | -250.7 | missed on the schematic |
+| output noise density at the load capacitor, code 512, quiet mode, 100 kHz; load 1 kohm and cload | at most 60 | 42.567 | nV/rtHz | typ cload=50p | 34.086 | 42.567 | 17.43 | met on the schematic |
+| fast mode, code 0 to 1023, into 50 pF through 1 kohm: time from the code edge until the capacitor stays within 1 LSB of its final value; extracted core once drawn | at most 2 | 1.3102 | us | slow_cold | 0.539 | 1.3102 | 0.6898 | met on the schematic |
+| buffer loop phase margin at codes 0, 512 and 1023, load 1 kohm and cload, in both modes | at least 50 | 65.294 | deg | slow_hot cload=50p mode=1 | 65.294 | 90.245 | 15.29 | met on the schematic |
+| fast mode, from vdd and vddd together, reference current excluded, at codes 0, 512 and 1023, from a transient | at most 400 | 359.93 | uA | typ | 351.16 | 359.93 | 40.07 | met on the schematic |
+| error of vcap from the ideal line (0.5 V plus code x 1.953 mV) at the code; whole macro with its logic, fast mode, 50 pF | at least -5, at most 5 | 1.6695 | LSB | typ code=0 | -1.5042 | 1.6695 | 3.33 | met on the schematic |
+| error of vcap from the ideal line at the code, reached from its bitwise complement by one edge at the pins in a transient; whole macro with its logic, fast mode, 50 pF | at least -5, at most 5 | 1.8485 | LSB | fast_cold code=1023 | -1.7674 | 1.8485 | 3.151 | met on the schematic |
 | phase margin of the compensation current source's loop (amplifier, sense device, replica foot), broken in place | at least 60 | 76.029 | deg | slow_hot | 76.029 | 81.909 | 16.03 | met on the schematic |
-| vcap at code 512 after a power-up from zero with vdd first and the references later, from a transient; start-up of the bias and of both loops | at least -1, at most 1 | 0.10342 | LSB | slow_hot | -0.022528 | 0.10342 | 0.8966 | met on the schematic |
+| vcap at code 512 after a power-up from zero with vdd first and the references later, from a transient; start-up of the bias and of both loops | at least -1, at most 1 | 0.10342 | LSB | slow_hot | -0.02304 | 0.10342 | 0.8966 | met on the schematic |
 | mismatches of velt_ctrl's self-checking bench in Icarus against its reference model, plus outputs that are unknown after reset | at most 0 | 0 | count | typ | 0 | 0 | 0 | met |
-| worst setup or hold slack of velt_ctrl after the kit's stock OpenROAD flow, slow Liberty corner, 5 % derate | at least 0 | 0.9548 | ns | typ | 0.9548 | 0.9548 | 0.9548 | met |
-| worst setup or hold slack of velt_ctrl after the kit's stock OpenROAD flow, fast Liberty corner, 5 % derate | at least 0 | 0.4333 | ns | typ | 0.4333 | 0.4333 | 0.4333 | met |
+| worst setup or hold slack of velt_ctrl after the kit's stock OpenROAD flow, slow Liberty corner, 5 % derate | at least 0 | 0.9536 | ns | typ | 0.9536 | 0.9536 | 0.9536 | met |
+| worst setup or hold slack of velt_ctrl after the kit's stock OpenROAD flow, fast Liberty corner, 5 % derate | at least 0 | 0.4328 | ns | typ | 0.4328 | 0.4328 | 0.4328 | met |
 | routing DRC violations plus unrouted nets of velt_ctrl after detailed routing | at most 0 | 0 | count | typ | 0 | 0 | 0 | met |
-| integrated output noise from 1 kHz to 1 MHz, code 512, quiet mode | at most 30 | 32.143 | uV | slow_hot | 25.013 | 32.143 | -2.143 | missed on the schematic (stretch) |
-| untrimmed buffer offset, output minus buffer input at code 512, fast mode; sigma over samples | at most 3 | 2.5156 | mV | typ, sigma of 30 samples | 2.5156 | 2.5156 | 0.4844 | met on the schematic (stretch) |
+| integrated output noise from 1 kHz to 1 MHz, code 512, quiet mode | at most 30 | 31.861 | uV | slow_hot | 24.858 | 31.861 | -1.861 | missed on the schematic (stretch) |
+| untrimmed buffer offset, output minus buffer input at code 512, fast mode; sigma over samples | at most 3 | 2.5898 | mV | typ, sigma of 30 samples | 2.5898 | 2.5898 | 0.4102 | met on the schematic (stretch) |
 | level-shifter outputs (b, bb, fast, fastb) not at the rail that the code and mode call for, once settled at the code and at its complement, with the mode line in both states; whole macro | at most 0 | 0 | count | typ code=0 | 0 | 0 | 0 | met on the schematic |
-| after a mode edge, settled or mid-step, time until vcap stays within 1 LSB of its final value; case 0 to 2 fast to quiet settled at codes 0, 512, 1023, case 3 to 5 quiet to fast settled, case 6 and 7 mid-step; one case a run, 50 pF through 1 kohm | at most 2 | 1.256 | us | slow_hot case=6 | 0 | 1.256 | 0.744 | met on the schematic |
+| after a mode edge, settled, mid-step or after a full-scale hop, time until vcap stays within 1 LSB of its final value; case 0 to 2 fast to quiet settled at codes 0, 512, 1023, case 3 to 5 quiet to fast settled, case 6 and 7 mid-step; case 8 and 9 fast to quiet with a full-scale step up and down in the same latch event, case 10 and 11 fast to quiet 2.0 us after a full-scale step up and down in fast mode; one case a run through the latch, 50 pF through 1 kohm | at most 2 |  | us |  |  |  |  | not measured |
 | largest gate-source voltage of any MOS at codes 0 and 1023 in both modes; the rating of the thick-oxide devices | at most 3.3 | 3.6 | V | fast_cold | 3.6 | 3.6 | -0.3 | missed on the schematic (stretch) |
 | largest gate-drain voltage of any MOS at codes 0 and 1023 in both modes | at most 3.3 | 3.6 | V | fast_cold | 3.6 | 3.6 | -0.3 | missed on the schematic (stretch) |
+| worst difference between the model's and the transistors' endpoint INL over the 64 mid-segment codes 16p + 8, which the model's fit never sees, same mismatch sample | at most 0.15 | 0.000604 | LSB | slow_hot sample 2 | 0.000261 | 0.000604 | 0.1494 | met on the schematic |
 
 The core alone (`signoff/core.toml`), in the same run: DRC of the kit's KLayout deck 0 errors,
 LVS matched, area 10830 um^2; `make rules` found 0 LU.b and 0 wide-metal spacing violations.
@@ -109,20 +114,22 @@ LVS matched, area 10830 um^2; `make rules` found 0 LU.b and 0 wide-metal spacing
 
 ### What is not met
 
-- The function row misses at its reset reading: with the code still on the pins, rst_n falls
-  2.7 us after the code edge, and 35.8 us later vcap is still 255.663 LSB from code 0 at
-  slow_cold code 0 (five of 16 runs over +-5 LSB, the worst after the falling full-scale edge to code 0), while every
-  code reading meets the row. The reset also switches the buffer to quiet mode, and the quiet
-  capacitor reconnects with the charge of the level before the step (failure F18). The row
-  stands on `signoff/pending` with its figures.
-- Stretch rows, which gate nothing: noise_integrated 32.143 uV at slow_hot (limit 30); gate_stress and gate_drain_stress 3.6 V at fast_cold (the 3.3 V rating). The datasheet lists the gate voltages at vdd 3.6 V
-  as an exception.
+- mode_change_settle misses at case 9 at slow_hot (1023 to 0 in fast mode with the
+  fast-to-quiet edge at the code edge): vcap is still 1.0 LSB above the final state's operating
+  point 3.9 us after the mode edge, the record's end, so the run gives no figure. The other 47
+  runs meet the row, worst 1.949 us (slow_hot case 8); case 9 gives 1.243 us at slow_cold,
+  0.987 us at fast_cold and 1.676 us at typ. Four attempts are recorded (failures F29, F31, F32
+  and F33); the row stands on `signoff/pending` with its figures.
+- Stretch rows, which gate nothing: noise_integrated 31.861 uV at slow_hot (limit 30);
+  gate_stress and gate_drain_stress 3.6 V at fast_cold (the 3.3 V rating). The datasheet lists
+  the gate voltages at vdd 3.6 V as an exception.
 - At the specification's crossings (MOS ss at -40 C and ff at 85 C, both at 3.0 V; passives wcs
   with MOS ff, and bcs with MOS ss), each block's shortest bench met its rows in 22 of 24 runs;
   at ss, -40 C, 3.0 V with typical passives the power-up and noise benches stopped in the solver
-  with no figure (`doc/crossings.md`, made by `make crossings` on commit f7a5b5d, 2026-12-25;
-  failure F13, four attempts at the noise bench's operating point, none yet at the power-up).
-  These runs are outside CI.
+  with no figure (`doc/crossings.md`, made by `make crossings` on commit f7a5b5d, 2026-12-25,
+  before the buffer of failures F18 to F28; failure F13, four attempts at the noise bench's
+  operating point, none yet at the power-up). These runs are outside CI and were not repeated
+  on commit 25dcb32.
 - The kit's KLayout DRC deck drops a wide-metal spacing violation where both lines are wide;
   `scripts/rules.py` stands in and finds none on the core. This stands on `signoff/pending` as a
   'tool:' row under core:drc, and signoff notes that nothing fails under it.
