@@ -127,7 +127,7 @@ LVS matched, area 10830 um^2; `make rules` found 0 LU.b and 0 wide-metal spacing
   with MOS ff, and bcs with MOS ss), each block's shortest bench met its rows in 22 of 24 runs;
   at ss, -40 C, 3.0 V with typical passives the power-up and noise benches stopped in the solver
   with no figure (`doc/crossings.md`, made by `make crossings` on commit f7a5b5d, 2026-12-25,
-  before the buffer of failures F18 to F28; failure F13, four attempts at the noise bench's
+  before the buffer changes of failures F19 to F28; failure F13, four attempts at the noise bench's
   operating point, none yet at the power-up). These runs are outside CI and were not repeated
   on commit 25dcb32.
 - The kit's KLayout DRC deck drops a wide-metal spacing violation where both lines are wide;
