@@ -226,6 +226,9 @@ Run the DAC (a code staircase on velt, latch and macro, at the typical corner, p
 
     make tran
 
+The committed `doc/staircase.png` and `doc/noise.png` are from `make tran` and `make noise` in a
+fresh clone of commit aece9aa, 2026-12-25, with the core extracted.
+
 Pass the tests (pytest on the extractors and scripts, `make rules` on the drawn core, the latch's
 netlist and the model, then `signoff run` on `signoff/core.toml` and `signoff/velt.toml`, then
 the list of what is not met):
