@@ -276,7 +276,9 @@ clean-clone CI run of that commit.
        skip their analyses after a failed start-up, so the planted no-start-up faults end after
        it; the function bench's record is 7 us in place of 40 us. The clean-clone run of
        25dcb32 took 2657 s (spec stage 2013 s, faults 602 s), exit status 0, with 289
-       core-minutes in all, against 375 core-minutes of the deck runs alone at 831c329.
+       core-minutes in all, against 375 core-minutes of the deck runs alone at 831c329; that of
+       4bb6416 took 2998 s (spec stage 2319 s, faults 629 s, 330 core-minutes), exit status 0,
+       with one further ngspice run at nice 19 on the machine for its first 24 minutes.
      - The README's run line and ``doc/bench_times.md``, both from a completed clean-clone run.
    * - R13
      - Project files cited sections of documents outside the repository and spoke of the work's

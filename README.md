@@ -46,13 +46,16 @@ error, and the main curves.
 
 ## Results
 
-Run line: `bash .ci/run` in a fresh clone of commit 25dcb32 with an empty HOME, on 8 cores with
-eight runs at once, 2026-12-25: wall time 44 minutes 17 seconds (2657 s; ceiling 60, aim 30),
+Run line: `bash .ci/run` in a fresh clone of commit 4bb6416 with an empty HOME, on 8 cores with
+eight runs at once, 2026-12-25: wall time 49 minutes 58 seconds (2998 s; ceiling 60, aim 30),
 exit status 0; `signoff run signoff/core.toml` SIGNOFF PASS, `signoff run signoff/velt.toml`
 SIGNOFF OPEN (spec 19 of 20 items, the open one mode_change_settle, on `signoff/pending`).
 Corners typ, slow_cold, slow_hot and fast_cold; 30 mismatch samples a corner for carry_dnl and
 offset_sigma, 2 for inl and 3 for model_dnl_match and model_midcode_match. The spec stage took
-2013 s and the fault stage 602 s; all runs together 289 core-minutes (`doc/bench_times.md`).
+2319 s and the fault stage 629 s; all runs together 330 core-minutes (`doc/bench_times.md`). For
+the run's first 24 minutes one further ngspice run, at nice 19, shared the machine. The earlier
+clean-clone run of commit 25dcb32, which differs in the datasheet generator, its tests and
+docs only, gave the same tables in 2657 s (289 core-minutes) on the machine alone.
 
 The run is pytest on the extractors and scripts, `make rules` on the drawn core, the latch's
 synthesis and the model's compilation, then `signoff run` on each configuration in `signoff/`.
@@ -129,7 +132,7 @@ LVS matched, area 10830 um^2; `make rules` found 0 LU.b and 0 wide-metal spacing
   with no figure (`doc/crossings.md`, made by `make crossings` on commit f7a5b5d, 2026-12-25,
   before the buffer changes of failures F19 to F28; failure F13, four attempts at the noise bench's
   operating point, none yet at the power-up). These runs are outside CI and were not repeated
-  on commit 25dcb32.
+  on commit 4bb6416.
 - The kit's KLayout DRC deck drops a wide-metal spacing violation where both lines are wide;
   `scripts/rules.py` stands in and finds none on the core. This stands on `signoff/pending` as a
   'tool:' row under core:drc, and signoff notes that nothing fails under it.
