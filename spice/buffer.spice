@@ -21,6 +21,18 @@ XRS4 sl3 slow vss rppd w=1u l=190u
 XCS slow vss cap_cmim w=58u l=58u $ 5 pF
 XMFC slow conn connb vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u $ fast charge of slow
 
+* first-stage boost while the quiet capacitor is newly connected
+* The gate plate joins g1 some mV off g1's settled value (the replica's diode sits at its own
+* VDS, not at the output device's: 5.2 mV at code 0, slow_hot), and the loop with 50 pF removes
+* that charge at gm1/50 pF. 1.5x the fast current for the ~1 us that slow stays high after the
+* connection removes it sooner; 2x slowed case 9 at slow_cold and stopped the solver at
+* fast_cold (design failures, F41). Off in fast mode (conn low) and in quiet mode (slow low).
+XMFB fsb ibias vss vss sg13_hv_nmos w=12u l=4u ng=1 as=4.56p ad=4.56p ps=24.76u pd=24.76u $ 1.5x the master, 7.5 uA
+XMBT1 pt slow fsb1 vss sg13_hv_nmos w=4u l=0.6u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u $ as MSW
+XMBT2 fsb1 cnd fsb vss sg13_hv_nmos w=4u l=0.6u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u $ only once connected
+XRB cnd conn vss rppd w=1u l=190u $ 50 kohm
+XCB cnd vss cap_cmim w=26u l=26u $ ~1 pF: tau ~50 ns, so the boost's turn-on is no step for the solver
+
 * NMOS side reference
 XMPN nt pt vdd vdd sg13_hv_pmos w=24u l=2u ng=1 as=9.12p ad=9.12p ps=48.76u pd=48.76u $ copy of the reference
 XMND nt nt vss vss sg13_hv_nmos w=8u l=2u ng=1 as=3.04p ad=3.04p ps=16.76u pd=16.76u $ 2 uA/um fast

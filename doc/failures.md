@@ -469,13 +469,24 @@ below are those whose record survives, and each names where it was seen and in w
   still 1.0 LSB above it 3.9 us after the edge, the record's end (`signoff sim
   signoff/velt.toml modechange --corner slow_hot --at case=9`, 2026-12-25). The other eleven
   cases at slow_hot met the row, worst case 8 at 1.949 us; at typ case 9 gave 1.676 us.
-- Cause, not found. Observed: the capacitor connects while the gate plate (held on the replica)
-  and g1 differ by ~1.3 mV and out is still 2 LSB above its final value after the hop's
-  undershoot; within 0.2 us of the connection g1 rises 6 mV and out 4 mV, and the rest decays at
-  about the quiet loop's speed (tau ~3 us). At the record's end the sink gate sg is also 1.85 mV
-  low, still recharging through its 200 kohm filter (tau 8 us) after the hop pulled it down
-  through the sink devices' gate-drain capacitance; F33 shows that this is not what holds out
-  high.
+- Cause, found after four attempts by a hand copy of the slow_hot run that also wrote g1, the
+  gate plate qg and the replica's vg (2026-12-25): the replica's diode sits at its own VDS, not
+  at the output device's, so g1's settled value follows out and vg does not. At slow_hot g1
+  settles 5.17 mV above vg at code 0 (out 0.5 V) and 3.5 mV below it at code 1023 (out 2.5 V).
+  0.05 us before the connection g1 was 6.1 mV above vg and the held plate 0.9 mV below it; the
+  connection pulled g1 down to the plate, the output device's current rose, and vcap went
+  3.9 LSB above its final value, 1.17 us after the edge. The loop with 50 pF at the fast first-stage
+  current then takes the plate up to g1's value with tau ~0.95 us, and 1.1 LSB is left when
+  the fast current drops, which the quiet loop removes at tau ~3 us. In the same copy with an
+  ideal 5.2 mV source between vg and the hold switches, the peak fell to 2.0 LSB and case 9
+  settled in 1.860 us. The sink gate's slow return (F32, F33) adds little.
+- Fix (attempt 6, kept): a third fast branch in the reference, 1.5x the master (7.5 uA), on only
+  while slow is high and conn is high, that is for the ~1 us between the connection and the
+  fast current's drop, its switch driven from conn through 50 kohm and 1 pF so that it turns on
+  over ~50 ns. Every case met the row at every corner: worst 1.948 us at slow_hot case 9, then
+  1.830 (slow_hot case 8), 1.750 (slow_cold case 8), 1.494 (typ case 9), 0.981 us (fast_cold
+  case 9) (`signoff sim signoff/velt.toml modechange --corner CORNER -j 8` at each corner,
+  2026-12-25). Case 9 at slow_hot meets the row by 0.05 us; the replica's offset itself stays.
 - Attempt 1: the detector's hold lengthened from 0.3 to ~0.6 us (yh sink 1.25 uA), so that the
   capacitor connects after the fast loop's ringing: case 9 still 0.7 LSB high at the record's
   end, case 8 1.808 us (hand copies of the slow_hot runs, 2026-12-25). Not kept.
@@ -508,9 +519,24 @@ below are those whose record survives, and each names where it was seen and in w
   modechange --corner slow_hot --at case=8,9`, and at typ, 2026-12-25).
 - Cause: at the record's end sg was now 0.97 mV low instead of 1.85, yet out was as high as
   before, so the sink gate's slow return is not what holds out high in F29.
-- Fix: none; not kept (attempt 4 at F29). Not yet probed: the connection's own step, from the
-  gate plate's ~1.3 mV mismatch to g1 and from the first-stage current's drop while out is
-  still 2 LSB off after the hop's undershoot.
+- Fix: none; not kept (attempt 4 at F29). The cause was then found in the gate plate's offset
+  from g1 at the connection (F29).
+
+## F41: twice the first-stage current after the connection broke the cold corners
+
+- What failed: a second fast branch in the reference (a 3x mirror as MF, in series with switches
+  on slow and conn, so on only in the ~1 us between the connection and the fast current's
+  drop), to remove the plate's charge error of F29 at twice gm1. Case 9 met the row at slow_hot
+  (1.591 us, from no figure) and at typ (1.466 us, from 1.676), case 8 at slow_hot gave
+  1.945 us; but case 9 at slow_cold went from 1.243 to 1.791 us, and at fast_cold cases 6, 10
+  and 11 gave no figure, the transient stopping with "timestep too small" at the connection
+  (nodes vrefh and the new branch's drain) (`signoff sim signoff/velt.toml modechange --corner
+  CORNER -j 8` at each corner, 2026-12-25). With a 4x mirror in a hand copy of the slow_hot
+  case 9 run, vcap fell 16.6 LSB below its final value after the connection.
+- Cause, probed only in part: the solver stopped at the sharp conn edge, where 15 uA steps into
+  the reference at once; why case 9 slowed at slow_cold was not probed (the 4x copy points to
+  a first-stage offset that grows with the current).
+- Fix: none; not kept (attempt 5 at F29).
 
 ## F30: the step bench gave no figure once settle.py asked for a flat tail
 
