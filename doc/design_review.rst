@@ -241,8 +241,9 @@ clean-clone CI run of that commit.
        capacitor through a set-reset latch once the output has stopped slewing (a detector on
        the output device's current and on the falling-slew boost, held 0.3 us past its last
        trip, armed only inside a window of ~2.4 us after the edge, F26), and drops the
-       first-stage current ~1 us later; quiet-to-fast acts at once. rst_n clears the latch to
-       code 0 in fast mode.
+       first-stage current ~1 us later, running it at 1.5 times the fast current until then, so
+       that the replica's offset from g1 at the connection is removed in time (F29, F41);
+       quiet-to-fast acts at once. rst_n clears the latch to code 0 in fast mode.
      - ``modechange`` cases 8 to 11 (full-scale up and down, the mode edge at the code edge and
        2.0 us after it), row mode_change_settle at every corner; the ``function`` bench's reset
        reading in fast mode, row function at every corner.
@@ -278,7 +279,9 @@ clean-clone CI run of that commit.
        25dcb32 took 2657 s (spec stage 2013 s, faults 602 s), exit status 0, with 289
        core-minutes in all, against 375 core-minutes of the deck runs alone at 831c329; that of
        4bb6416 took 2998 s (spec stage 2319 s, faults 629 s, 330 core-minutes), exit status 0,
-       with one further ngspice run at nice 19 on the machine for its first 24 minutes.
+       with one further ngspice run at nice 19 on the machine for its first 24 minutes; that of
+       e4fdc88, with the first-stage boost, took 2436 s (spec stage 1730 s, faults 665 s,
+       252 core-minutes), exit status 0, both verdicts SIGNOFF PASS.
      - The README's run line and ``doc/bench_times.md``, both from a completed clean-clone run.
    * - R13
      - Project files cited sections of documents outside the repository and spoke of the work's

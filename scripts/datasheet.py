@@ -69,7 +69,7 @@ ROWS = {
 
 # committed plots that the datasheet shows as they are, and the runs that made them
 NOISE_PNG_RUN = ("`make noise` (bench noisecurve, code 512, 50 pF, typ) in a fresh clone of "
-                 "commit aece9aa, 2026-12-25, core extracted")
+                 "commit e4fdc88, 2026-12-25, core extracted")
 CORE_PNG_RUN = "`make layout-png` of the core drawn at commit e3c08af, 2026-12-25"
 
 

@@ -46,21 +46,18 @@ error, and the main curves.
 
 ## Results
 
-Run line: `bash .ci/run` in a fresh clone of commit 4bb6416 with an empty HOME, on 8 cores with
-eight runs at once, 2026-12-25: wall time 49 minutes 58 seconds (2998 s; ceiling 60, aim 30),
+Run line: `bash .ci/run` in a fresh clone of commit e4fdc88 with an empty HOME, on 8 cores with
+eight runs at once, 2026-12-25: wall time 40 minutes 36 seconds (2436 s; ceiling 60, aim 30),
 exit status 0; `signoff run signoff/core.toml` SIGNOFF PASS, `signoff run signoff/velt.toml`
-SIGNOFF OPEN (spec 19 of 20 items, the open one mode_change_settle, on `signoff/pending`).
-Corners typ, slow_cold, slow_hot and fast_cold; 30 mismatch samples a corner for carry_dnl and
-offset_sigma, 2 for inl and 3 for model_dnl_match and model_midcode_match. The spec stage took
-2319 s and the fault stage 629 s; all runs together 330 core-minutes (`doc/bench_times.md`). For
-the run's first 24 minutes one further ngspice run, at nice 19, shared the machine. The earlier
-clean-clone run of commit 25dcb32, which differs in the datasheet generator, its tests and
-docs only, gave the same tables in 2657 s (289 core-minutes) on the machine alone.
+SIGNOFF PASS (spec 20 of 20 items). Corners typ, slow_cold, slow_hot and fast_cold; 30
+mismatch samples a corner for carry_dnl and offset_sigma, 2 for inl and 3 for model_dnl_match
+and model_midcode_match. The spec stage took 1730 s and the fault stage 665 s; all runs together
+252 core-minutes (`doc/bench_times.md`).
 
 The run is pytest on the extractors and scripts, `make rules` on the drawn core, the latch's
 synthesis and the model's compilation, then `signoff run` on each configuration in `signoff/`.
-Only SIGNOFF PASS is signed off. Every row is met at every corner it names except
-mode_change_settle, which misses at one of its 48 runs (below).
+Only SIGNOFF PASS is signed off. Every row is met at every corner it names; two stretch rows
+miss (below).
 
 Which view each figure comes from: the benches on velt_path and the whole-macro benches simulate
 the core (cstring, dec4, compout) from the extraction of `build/layout/core.gds` (capacitance
@@ -85,11 +82,11 @@ velt (`signoff/velt.toml`):
 |---|---|---|---|---|---|---|---|---|
 | global tap shift with the channel string connected and compensated, worst tap over all 64 positions; transistors | at most 0.25 | 0.027967 | LSB | fast_cold | 0.022596 | 0.027967 | 0.222 | met on the schematic |
 | static current out of either global tap into the channel string, as a share of the channel current, times R1/R2; worst over all 64 positions | at most 1.6 | 0.084941 | % | slow_cold | 0.072902 | 0.084941 | 1.515 | met on the schematic |
-| DNL at each of the 63 global carry codes at the buffer input, endpoint LSB, with mismatch; extracted core once drawn | at least -0.5, at most 0.5 | 0.079606 | LSB | slow_cold sample 8 | -0.074228 | 0.079606 | 0.4204 | met on the schematic |
+| DNL at each of the 63 global carry codes at the buffer input, endpoint LSB, with mismatch; extracted core once drawn | at least -0.5, at most 0.5 | 0.079606 | LSB | slow_cold sample 8 | -0.074848 | 0.079606 | 0.4204 | met on the schematic |
 | worst INL over all codes at the buffer input, endpoint fit, 99th percentile of 200 model seeds; model parameters from this run's block simulations | at most 1 | 0.44399 | LSB | slow_cold sample 1 | 0.38325 | 0.44399 | 0.556 | met on the schematic |
 | worst difference between the model's and the transistors' DNL over the 63 carry codes, same mismatch sample | at most 0.15 | 0.01066 | LSB | slow_cold sample 2 | 0.001743 | 0.01066 | 0.1393 | met on the schematic |
-| output noise density at the load capacitor, code 512, quiet mode, 100 kHz; load 1 kohm and cload | at most 60 | 42.567 | nV/rtHz | typ cload=50p | 34.086 | 42.567 | 17.43 | met on the schematic |
-| fast mode, code 0 to 1023, into 50 pF through 1 kohm: time from the code edge until the capacitor stays within 1 LSB of its final value; extracted core once drawn | at most 2 | 1.3102 | us | slow_cold | 0.539 | 1.3102 | 0.6898 | met on the schematic |
+| output noise density at the load capacitor, code 512, quiet mode, 100 kHz; load 1 kohm and cload | at most 60 | 42.567 | nV/rtHz | typ cload=50p | 34.085 | 42.567 | 17.43 | met on the schematic |
+| fast mode, code 0 to 1023, into 50 pF through 1 kohm: time from the code edge until the capacitor stays within 1 LSB of its final value; extracted core once drawn | at most 2 | 1.3102 | us | slow_cold | 0.53902 | 1.3102 | 0.6898 | met on the schematic |
 | buffer loop phase margin at codes 0, 512 and 1023, load 1 kohm and cload, in both modes | at least 50 | 65.294 | deg | slow_hot cload=50p mode=1 | 65.294 | 90.245 | 15.29 | met on the schematic |
 | fast mode, from vdd and vddd together, reference current excluded, at codes 0, 512 and 1023, from a transient | at most 400 | 359.93 | uA | typ | 351.16 | 359.93 | 40.07 | met on the schematic |
 | error of vcap from the ideal line (0.5 V plus code x 1.953 mV) at the code; whole macro with its logic, fast mode, 50 pF | at least -5, at most 5 | 1.6695 | LSB | typ code=0 | -1.5042 | 1.6695 | 3.33 | met on the schematic |
@@ -100,10 +97,10 @@ velt (`signoff/velt.toml`):
 | worst setup or hold slack of velt_ctrl after the kit's stock OpenROAD flow, slow Liberty corner, 5 % derate | at least 0 | 0.9536 | ns | typ | 0.9536 | 0.9536 | 0.9536 | met |
 | worst setup or hold slack of velt_ctrl after the kit's stock OpenROAD flow, fast Liberty corner, 5 % derate | at least 0 | 0.4328 | ns | typ | 0.4328 | 0.4328 | 0.4328 | met |
 | routing DRC violations plus unrouted nets of velt_ctrl after detailed routing | at most 0 | 0 | count | typ | 0 | 0 | 0 | met |
-| integrated output noise from 1 kHz to 1 MHz, code 512, quiet mode | at most 30 | 31.861 | uV | slow_hot | 24.858 | 31.861 | -1.861 | missed on the schematic (stretch) |
-| untrimmed buffer offset, output minus buffer input at code 512, fast mode; sigma over samples | at most 3 | 2.5898 | mV | typ, sigma of 30 samples | 2.5898 | 2.5898 | 0.4102 | met on the schematic (stretch) |
+| integrated output noise from 1 kHz to 1 MHz, code 512, quiet mode | at most 30 | 31.86 | uV | slow_hot | 24.858 | 31.86 | -1.86 | missed on the schematic (stretch) |
+| untrimmed buffer offset, output minus buffer input at code 512, fast mode; sigma over samples | at most 3 | 3.0302 | mV | typ, sigma of 30 samples | 3.0302 | 3.0302 | -0.0302 | missed on the schematic (stretch) |
 | level-shifter outputs (b, bb, fast, fastb) not at the rail that the code and mode call for, once settled at the code and at its complement, with the mode line in both states; whole macro | at most 0 | 0 | count | typ code=0 | 0 | 0 | 0 | met on the schematic |
-| after a mode edge, settled, mid-step or after a full-scale hop, time until vcap stays within 1 LSB of its final value; case 0 to 2 fast to quiet settled at codes 0, 512, 1023, case 3 to 5 quiet to fast settled, case 6 and 7 mid-step; case 8 and 9 fast to quiet with a full-scale step up and down in the same latch event, case 10 and 11 fast to quiet 2.0 us after a full-scale step up and down in fast mode; one case a run through the latch, 50 pF through 1 kohm | at most 2 |  | us |  |  |  |  | not measured |
+| after a mode edge, settled, mid-step or after a full-scale hop, time until vcap stays within 1 LSB of its final value; case 0 to 2 fast to quiet settled at codes 0, 512, 1023, case 3 to 5 quiet to fast settled, case 6 and 7 mid-step; case 8 and 9 fast to quiet with a full-scale step up and down in the same latch event, case 10 and 11 fast to quiet 2.0 us after a full-scale step up and down in fast mode; one case a run through the latch, 50 pF through 1 kohm | at most 2 | 1.9478 | us | slow_hot case=9 | 0 | 1.9478 | 0.0522 | met on the schematic |
 | largest gate-source voltage of any MOS at codes 0 and 1023 in both modes; the rating of the thick-oxide devices | at most 3.3 | 3.6 | V | fast_cold | 3.6 | 3.6 | -0.3 | missed on the schematic (stretch) |
 | largest gate-drain voltage of any MOS at codes 0 and 1023 in both modes | at most 3.3 | 3.6 | V | fast_cold | 3.6 | 3.6 | -0.3 | missed on the schematic (stretch) |
 | worst difference between the model's and the transistors' endpoint INL over the 64 mid-segment codes 16p + 8, which the model's fit never sees, same mismatch sample | at most 0.15 | 0.000604 | LSB | slow_hot sample 2 | 0.000261 | 0.000604 | 0.1494 | met on the schematic |
@@ -117,22 +114,21 @@ LVS matched, area 10830 um^2; `make rules` found 0 LU.b and 0 wide-metal spacing
 
 ### What is not met
 
-- mode_change_settle misses at case 9 at slow_hot (1023 to 0 in fast mode with the
-  fast-to-quiet edge at the code edge): vcap is still 1.0 LSB above the final state's operating
-  point 3.9 us after the mode edge, the record's end, so the run gives no figure. The other 47
-  runs meet the row, worst 1.949 us (slow_hot case 8); case 9 gives 1.243 us at slow_cold,
-  0.987 us at fast_cold and 1.676 us at typ. Four attempts are recorded (failures F29, F31, F32
-  and F33); the row stands on `signoff/pending` with its figures.
-- Stretch rows, which gate nothing: noise_integrated 31.861 uV at slow_hot (limit 30);
-  gate_stress and gate_drain_stress 3.6 V at fast_cold (the 3.3 V rating). The datasheet lists
-  the gate voltages at vdd 3.6 V as an exception.
+- Stretch rows, which gate nothing: noise_integrated 31.86 uV at slow_hot (limit 30);
+  offset_sigma 3.030 mV at typ (limit 3); gate_stress and gate_drain_stress 3.6 V at fast_cold
+  (the 3.3 V rating). The datasheet lists the gate voltages at vdd 3.6 V as an exception.
+  offset_sigma was 2.590 mV before the first-stage boost was added; the same bench with the
+  boost's five devices placed at the end of the buffer's netlist, after every other device,
+  gives 2.590 mV again (`signoff sim signoff/velt.toml offset --corner
+  typ -j 8`, 2026-12-25), so the figure moved with the draws of its 30 samples (failure F42).
+  The netlist keeps the boost where it belongs, beside the reference.
 - At the specification's crossings (MOS ss at -40 C and ff at 85 C, both at 3.0 V; passives wcs
   with MOS ff, and bcs with MOS ss), each block's shortest bench met its rows in 22 of 24 runs;
-  at ss, -40 C, 3.0 V with typical passives the power-up and noise benches stopped in the solver
-  with no figure (`doc/crossings.md`, made by `make crossings` on commit f7a5b5d, 2026-12-25,
-  before the buffer changes of failures F19 to F28; failure F13, four attempts at the noise bench's
-  operating point, none yet at the power-up). These runs are outside CI and were not repeated
-  on commit 4bb6416.
+  at ss, -40 C, 3.0 V with typical passives the power-up bench stopped in the transient
+  ("timestep too small") and the noise bench's operating point did not converge, both with no
+  figure (`doc/crossings.md`, made by `make crossings` on commit e4fdc88, 2026-12-25; failure
+  F13, four attempts at the noise bench's operating point, none yet at the power-up). These runs
+  are outside CI.
 - The kit's KLayout DRC deck drops a wide-metal spacing violation where both lines are wide;
   `scripts/rules.py` stands in and finds none on the core. This stands on `signoff/pending` as a
   'tool:' row under core:drc, and signoff notes that nothing fails under it.
@@ -149,8 +145,11 @@ clamp that sources and sinks a hop's plate current. A fast-to-quiet edge connect
 through a set-reset latch once fast has been low for ~0.15 us and the output has stopped
 slewing (a detector on the output device's current and on the boost, held 0.3 us past its last
 trip and armed only within ~2.4 us of the edge), and drops the first-stage current ~1 us later;
-quiet-to-fast acts at once. The design failures F18 to F29 and F31 to F32 record how it got
-there.
+quiet-to-fast acts at once. For that ~1 us the first stage runs at 1.5 times its fast current:
+the replica's gate voltage is some mV off g1's settled value (5.2 mV at code 0 at slow_hot,
+since the replica's diode does not sit at the output device's VDS), and the connection leaves
+that charge for the loop with 50 pF to remove. The design failures F18 to F33 and F41 record how
+it got there.
 
 ## The drawn core
 
@@ -230,7 +229,7 @@ Run the DAC (a code staircase on velt, latch and macro, at the typical corner, p
     make tran
 
 The committed `doc/staircase.png` and `doc/noise.png` are from `make tran` and `make noise` in a
-fresh clone of commit aece9aa, 2026-12-25, with the core extracted.
+fresh clone of commit e4fdc88, 2026-12-25, with the core extracted.
 
 Pass the tests (pytest on the extractors and scripts, `make rules` on the drawn core, the latch's
 netlist and the model, then `signoff run` on `signoff/core.toml` and `signoff/velt.toml`, then

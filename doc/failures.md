@@ -219,8 +219,9 @@ below are those whose record survives, and each names where it was seen and in w
   was still running after 9 minutes, when it was stopped); (3) `.option gmin=1e-10 itl1=500`;
   (4) on the bench's deck, the operating point taken straight after the start-up transient,
   without reset, so that it starts from the transient's end (it fell to zero bias).
-- Fix: none yet; the crossing stays on signoff/pending (crossings). The locked slow_cold corner
-  (the same MOS, temperature and supply with passives wcs) converges and meets the row.
+- Fix: none yet; the crossing is listed under "What is not met" in the README, with the
+  crossing runs of `make crossings` (still stopped at commit e4fdc88). The locked slow_cold
+  corner (the same MOS, temperature and supply with passives wcs) converges and meets the row.
 
 ## F14: velt_ctrl's first floorplan left no room for the stock power grid
 
@@ -537,6 +538,19 @@ below are those whose record survives, and each names where it was seen and in w
   the reference at once; why case 9 slowed at slow_cold was not probed (the 4x copy points to
   a first-stage offset that grows with the current).
 - Fix: none; not kept (attempt 5 at F29).
+
+## F42: the stretch row offset_sigma moved from 2.590 to 3.030 mV with the first-stage boost
+
+- What failed: offset_sigma (fast mode, sigma of 30 mismatch samples at typ, stretch, at most
+  3 mV) read 3.030244 mV in the clean-clone CI run of e4fdc88, against 2.58982 mV before the
+  boost of F29's fix (`signoff sim signoff/velt.toml offset --corner typ -j 8`, 2026-12-25).
+- Cause: the boost is off in fast mode, but its five devices, placed in the netlist before the
+  amplifier, change the mismatch draws that the devices after them take. With the same five
+  devices at the end of the buffer's netlist the bench gives 2.58982 mV again, and with them
+  beside the reference 3.030244 mV (both runs the same day, same command). The two figures are
+  two draws of 30 samples of one circuit.
+- Fix: none. The netlist keeps the boost beside the reference; the stretch row gates nothing
+  and is listed as missed with its figure.
 
 ## F30: the step bench gave no figure once settle.py asked for a flat tail
 
