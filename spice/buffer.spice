@@ -21,7 +21,7 @@ XRS4 sl3 slow vss rppd w=1u l=190u
 XCS slow vss cap_cmim w=58u l=58u $ 5 pF
 XMFC slow conn connb vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u $ fast charge of slow
 
-* first-stage boost while the quiet capacitor is newly connected
+* boost the first stage while the quiet capacitor is newly connected
 * The gate plate joins g1 some mV off g1's settled value (the replica's diode sits at its own
 * VDS, not at the output device's: 5.2 mV at code 0, slow_hot), and the loop with 50 pF removes
 * that charge at gm1/50 pF. 1.5x the fast current for the ~1 us that slow stays high after the

@@ -50,7 +50,7 @@ Run line: `bash .ci/run` in a fresh clone of commit e4fdc88 with an empty HOME, 
 eight runs at once, 2026-12-25: wall time 40 minutes 36 seconds (2436 s; ceiling 60, aim 30),
 exit status 0; `signoff run signoff/core.toml` SIGNOFF PASS, `signoff run signoff/velt.toml`
 SIGNOFF PASS (spec 20 of 20 items). Corners typ, slow_cold, slow_hot and fast_cold; 30
-mismatch samples a corner for carry_dnl and offset_sigma, 2 for inl and 3 for model_dnl_match
+mismatch samples a corner for carry_dnl, 30 at typ for offset_sigma, 2 for inl and 3 for model_dnl_match
 and model_midcode_match. The spec stage took 1730 s and the fault stage 665 s; all runs together
 252 core-minutes (`doc/bench_times.md`).
 
@@ -120,7 +120,7 @@ LVS matched, area 10830 um^2; `make rules` found 0 LU.b and 0 wide-metal spacing
   offset_sigma was 2.590 mV before the first-stage boost was added; the same bench with the
   boost's five devices placed at the end of the buffer's netlist, after every other device,
   gives 2.590 mV again (`signoff sim signoff/velt.toml offset --corner
-  typ -j 8`, 2026-12-25), so the figure moved with the draws of its 30 samples (failure F42).
+  typ -j 8`, 2026-12-25; velt_path, core extracted, other blocks schematic), so the figure moved with the draws of its 30 samples (failure F42).
   The netlist keeps the boost where it belongs, beside the reference.
 - At the specification's crossings (MOS ss at -40 C and ff at 85 C, both at 3.0 V; passives wcs
   with MOS ff, and bcs with MOS ss), each block's shortest bench met its rows in 22 of 24 runs;
@@ -146,9 +146,12 @@ through a set-reset latch once fast has been low for ~0.15 us and the output has
 slewing (a detector on the output device's current and on the boost, held 0.3 us past its last
 trip and armed only within ~2.4 us of the edge), and drops the first-stage current ~1 us later;
 quiet-to-fast acts at once. For that ~1 us the first stage runs at 1.5 times its fast current:
-the replica's gate voltage is some mV off g1's settled value (5.2 mV at code 0 at slow_hot,
-since the replica's diode does not sit at the output device's VDS), and the connection leaves
-that charge for the loop with 50 pF to remove. The design failures F18 to F33 and F41 record how
+the replica's gate voltage is some mV off g1's settled value (5.2 mV at code 0 at slow_hot in a
+hand copy of the mode-change run of case 9 that also wrote g1 and the replica, on the buffer
+before this boost, core extracted and other blocks schematic; failure F29), since the replica's
+diode does not sit at the output device's VDS, and the connection leaves that charge for the
+loop with 50 pF to remove. This makes up for the replica's offset; it does not remove it, and
+case 9 at slow_hot meets the 2 us row by 0.05 us. The design failures F18 to F33 and F41 record how
 it got there.
 
 ## The drawn core
