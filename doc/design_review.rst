@@ -281,7 +281,9 @@ clean-clone CI run of that commit.
        4bb6416 took 2998 s (spec stage 2319 s, faults 629 s, 330 core-minutes), exit status 0,
        with one further ngspice run at nice 19 on the machine for its first 24 minutes; that of
        e4fdc88, with the first-stage boost, took 2436 s (spec stage 1730 s, faults 665 s,
-       252 core-minutes), exit status 0, both verdicts SIGNOFF PASS.
+       252 core-minutes), exit status 0, both verdicts SIGNOFF PASS, and that of 722848b took
+       2636 s (spec stage 1922 s, faults 667 s, 278 core-minutes), exit status 0, both
+       verdicts SIGNOFF PASS.
      - The README's run line and ``doc/bench_times.md``, both from a completed clean-clone run.
    * - R13
      - Project files cited sections of documents outside the repository and spoke of the work's

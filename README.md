@@ -46,13 +46,15 @@ error, and the main curves.
 
 ## Results
 
-Run line: `bash .ci/run` in a fresh clone of commit e4fdc88 with an empty HOME, on 8 cores with
-eight runs at once, 2026-12-25: wall time 40 minutes 36 seconds (2436 s; ceiling 60, aim 30),
+Run line: `bash .ci/run` in a fresh clone of commit 722848b with an empty HOME, on 8 cores with
+eight runs at once, 2026-12-25 23:57 to 2026-12-26 00:41 UTC: wall time 43 minutes 56 seconds
+(2636 s; ceiling 60, aim 30),
 exit status 0; `signoff run signoff/core.toml` SIGNOFF PASS, `signoff run signoff/velt.toml`
 SIGNOFF PASS (spec 20 of 20 items). Corners typ, slow_cold, slow_hot and fast_cold; 30
 mismatch samples a corner for carry_dnl, 30 at typ for offset_sigma, 2 for inl and 3 for model_dnl_match
-and model_midcode_match. The spec stage took 1730 s and the fault stage 665 s; all runs together
-252 core-minutes (`doc/bench_times.md`).
+and model_midcode_match. The spec stage took 1922 s and the fault stage 667 s; all runs together
+278 core-minutes (`doc/bench_times.md`). The run of e4fdc88 before it, with the same circuits
+and benches, gave the same tables in 2436 s (252 core-minutes).
 
 The run is pytest on the extractors and scripts, `make rules` on the drawn core, the latch's
 synthesis and the model's compilation, then `signoff run` on each configuration in `signoff/`.
