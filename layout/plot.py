@@ -1,7 +1,7 @@
-"""Plot a drawn layout to a small PNG: plot.py IN.gds OUT.png
+"""Plot a drawn layout to a small PNG: plot.py IN.gds OUT.png ["TITLE"]
 
-The title names the commit of layout/core.py that drew it (and says so if the script differs
-from that commit)."""
+The top cell NAME is drawn by layout/NAME.py; the title names that script's commit (and says so
+if the script differs from that commit), the block's area and TITLE, the words on what is where."""
 import subprocess
 import sys
 
@@ -24,15 +24,17 @@ LAYERS = [
 ]
 
 gds, png = sys.argv[1], sys.argv[2]
+what = sys.argv[3] if len(sys.argv) > 3 else "dec4 and compout below, cstring above"
+top = gdstk.read_gds(gds).top_level()[0]
+script = f"layout/{top.name}.py"
 
 # name the commit of the script that drew the layout
-commit = subprocess.run(["git", "log", "-1", "--format=%h", "--", "layout/core.py"],
+commit = subprocess.run(["git", "log", "-1", "--format=%h", "--", script],
                         capture_output=True, text=True).stdout.strip() or "uncommitted"
-dirty = subprocess.run(["git", "diff", "--quiet", "HEAD", "--", "layout/core.py"]).returncode
-drawn_by = f"layout/core.py at {commit}" + (" with changes" if dirty else "")
+dirty = subprocess.run(["git", "diff", "--quiet", "HEAD", "--", script]).returncode
+drawn_by = f"{script} at {commit}" + (" with changes" if dirty else "")
 
 # flatten the top cell and draw each layer's polygons
-top = gdstk.read_gds(gds).top_level()[0]
 polygons = top.get_polygons()
 fig, ax = plt.subplots(figsize=(8, 6.2), dpi=100)
 for (layer, datatype), name, colour in LAYERS:
@@ -49,7 +51,8 @@ ax.set_ylim(y0 - 2, y1 + 2)
 ax.set_aspect("equal")
 ax.set_xlabel("x (um)")
 ax.set_ylabel("y (um)")
-ax.set_title(f"velt core: dec4 and compout below, cstring above; {drawn_by}", fontsize=9)
+area = (x1 - x0) * (y1 - y0)
+ax.set_title(f"velt {top.name}: {what}; {area:.0f} um^2 bounding box; {drawn_by}", fontsize=9)
 ax.legend(loc="upper left", fontsize=6, ncol=2)
 fig.tight_layout()
 fig.savefig(png, dpi=100)
