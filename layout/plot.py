@@ -36,7 +36,10 @@ drawn_by = f"{script} at {commit}" + (" with changes" if dirty else "")
 
 # flatten the top cell and draw each layer's polygons
 polygons = top.get_polygons()
-fig, ax = plt.subplots(figsize=(8, 6.2), dpi=100)
+(x0, y0), (x1, y1) = top.bounding_box()
+# size the figure to the block: 8 in wide, tall enough for its aspect, the legend and the title
+height = min(9.0, max(2.6, 7.2 * (y1 - y0 + 4) / (x1 - x0 + 4) + 1.6))
+fig, ax = plt.subplots(figsize=(8, height), dpi=100)
 for (layer, datatype), name, colour in LAYERS:
     shapes = [p.points for p in polygons if p.layer == layer and p.datatype == datatype]
     alpha = 0.35 if layer in (31, 10, 30) else 0.8
@@ -45,15 +48,14 @@ for (layer, datatype), name, colour in LAYERS:
 for text in top.labels:
     if text.texttype == 2:
         ax.annotate(text.text, text.origin, fontsize=5, color="black")
-(x0, y0), (x1, y1) = top.bounding_box()
 ax.set_xlim(x0 - 2, x1 + 2)
 ax.set_ylim(y0 - 2, y1 + 2)
 ax.set_aspect("equal")
 ax.set_xlabel("x (um)")
 ax.set_ylabel("y (um)")
 area = (x1 - x0) * (y1 - y0)
-ax.set_title(f"velt {top.name}: {what}; {area:.0f} um^2 bounding box; {drawn_by}", fontsize=9)
-ax.legend(loc="upper left", fontsize=6, ncol=2)
+ax.set_title(f"velt {top.name}: {what}\n{area:.0f} um^2 bounding box; {drawn_by}", fontsize=8)
+ax.legend(loc="upper left", bbox_to_anchor=(1.01, 1.0), fontsize=6)
 fig.tight_layout()
 fig.savefig(png, dpi=100)
 print(f"plot.py: wrote {png} from {gds} ({drawn_by})")
