@@ -1,4 +1,6 @@
 * velt 6-bit tap decoder
+* drawn by layout/dec6.py: the benches simulate the drawn block's extraction (capacitance
+* only), which gives the wire loads; none are estimated here
 
 * pass one input while on is high
 * nmos 8u/0.6u and pmos 16u/0.5u: 1.10 kohm worst over 0.5..2.5 V at ss, 3.0 V, 85 C
@@ -55,10 +57,4 @@ xq19 p12 p13 p14 p15 r3 b2 b3 bb2 bb3 vdd vss dec6_quad
 * select on bits 4 and 5
 xq20 r0 r1 r2 r3 out b4 b5 bb4 bb5 vdd vss dec6_quad
 
-* estimated wire loads, 0.1 fF/um, across the tap pitch
-Cw_r0 r0 vss 8f
-Cw_r1 r1 vss 8f
-Cw_r2 r2 vss 8f
-Cw_r3 r3 vss 8f
-Cw_out out vss 30f
 .ends dec6
