@@ -19,20 +19,23 @@ noise: deps layout
 	$(SIGNOFF) sim $(CONFIG) noisecurve --corner typ
 	$(PYTHON) scripts/plot.py noisecurve build/signoff/velt.sim.noisecurve/spec/noisecurve/typ doc/noise.png
 
-# draw the core and measure its two kit rules, run the extractors' tests, then every
+# draw the blocks and measure their two kit rules, run the extractors' tests, then every
 # configuration in signoff/
 test: deps rules ctrl-netlist model
 	$(PYTHON) -m pytest -q tests
 	status=0; \
 	$(SIGNOFF) run signoff/core.toml || status=1; \
+	$(SIGNOFF) run signoff/dec6.toml || status=1; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \
 	echo "== signoff/pending: what is not met or not built"; cat signoff/pending; \
 	exit $$status
 
-# the drawn core: layout, its checks and its extraction (signoff/core.toml)
+# the drawn blocks: layout, and the core's checks and extraction (signoff/core.toml; each
+# other block's in signoff/BLOCK.toml)
 .PHONY: layout drc lvs pex rules layout-png
 layout:
 	$(PYTHON) layout/core.py build/layout/core.gds
+	$(PYTHON) layout/dec6.py build/layout/dec6.gds
 
 drc: layout
 	$(SIGNOFF) run signoff/core.toml --only drc
@@ -46,9 +49,11 @@ pex: layout
 # the project's own measure of two kit rules (LU.b, wide-metal spacing); fails on any violation
 rules: layout
 	$(PYTHON) scripts/rules.py build/layout/core.gds --top core --gate
+	$(PYTHON) scripts/rules.py build/layout/dec6.gds --top dec6 --gate
 
 layout-png: layout
 	$(PYTHON) layout/plot.py build/layout/core.gds doc/core.png
+	$(PYTHON) layout/plot.py build/layout/dec6.gds doc/dec6.png "in0..in63 along the top, out at the bottom"
 
 # each block's shortest bench at the four crossings of process, supply and temperature that the
 # corners leave out, outside CI (doc/crossings.md)
