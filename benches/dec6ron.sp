@@ -1,4 +1,4 @@
-* velt dec6: on-resistance from each of the 64 inputs to out, at 0.5, 1.5 and 2.5 V
+* velt dec6: on-resistance from each of the 64 inputs to out, at 0.5 to 2.5 V
 .include ../spice/dec6.spice
 
 * solve each point to a nanovolt: 1 uA through ~6 kohm drops ~6 mV, and reltol 1e-4 would
@@ -51,25 +51,40 @@ itest out 0 1u
 set numdgt=8
 save v(vt) v(out) v(code_in)
 
-* codes 0..63 at each test voltage, each point from the last
-dc vcode 0 63 1 vin 0.5 2.5 1.0
+* codes 0..63 at each test voltage from 0.5 to 2.5 V in 0.1 V steps, which holds the plan's
+* 0.5, 1.5 and 2.5 V and the peak between them (near 1.9 V at the slow corners, where the NMOS
+* is nearly off and the PMOS not yet fully on); each point from the last
+dc vcode 0 63 1 vin 0.5 2.5 0.1
 
-* Ron = (V(in) - V(out)) / I for each of the 192 points, in kohm
+* Ron = (V(in) - V(out)) / I at each point, in kohm; the worst of the 64 inputs is printed
+* for each test voltage, and the worst of all with its input and voltage
 let ron = (v(vt) - v(out))/1e-6/1e3
-let n = 0
+let nv = length(ron)/64
 let worst = 0
 let at = 0
-while n lt length(ron)
-  let r = ron[n]
-  echo "ron_kohm = $&r"
-  if r gt worst
-    let worst = r
-    let at = n
+let j = 0
+while j lt nv
+  let wv = 0
+  let k = 0
+  while k lt 64
+    let n = 64*j + k
+    let r = ron[n]
+    if r gt wv
+      let wv = r
+    end
+    if r gt worst
+      let worst = r
+      let at = n
+    end
+    let k = k + 1
   end
-  let n = n + 1
+  let vj = v(vt)[64*j]
+  echo "at $&vj V: worst of the 64 inputs"
+  echo "ron_kohm = $&wv"
+  let j = j + 1
 end
 let code = at - 64*floor(at/64)
 let vworst = v(vt)[at]
-echo "worst on-resistance $&worst kohm, from input $&code at $&vworst V"
+echo "points $&nv voltages x 64 inputs; worst on-resistance $&worst kohm, from input $&code at $&vworst V"
 .endc
 .end
