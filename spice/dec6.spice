@@ -6,10 +6,11 @@
 * nmos 8u/0.6u and pmos 16u/0.5u: 1.10 kohm worst over 0.5..2.5 V at ss, 3.0 V, 85 C
 * (tables/tg_ron.csv), so six in series stay under 8 kohm at both slow corners (the drawn
 * tree: 6.48 kohm worst, slow_hot, 1.9 V, dec6_ron in signoff run signoff/dec6.toml);
-* pmos twice as wide to carry the upper half of the range, where the nmos is nearly off
+* pmos twice as wide to carry the upper half of the range, where the nmos is nearly off;
+* junction areas and perimeters as drawn: the kit's PCells' 0.34 um source and drain strips
 .subckt dec6_gate a z on onb vdd vss
-xmn a on z vss sg13_hv_nmos w=8u l=0.6u ng=1 as=3.04p ad=3.04p ps=16.76u pd=16.76u
-xmp a onb z vdd sg13_hv_pmos w=16u l=0.5u ng=1 as=6.08p ad=6.08p ps=32.76u pd=32.76u
+xmn a on z vss sg13_hv_nmos w=8u l=0.6u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmp a onb z vdd sg13_hv_pmos w=16u l=0.5u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 .ends dec6_gate
 
 * select in1 while s is high
