@@ -1,12 +1,16 @@
 * velt 6-bit tap decoder
+* drawn by layout/dec6.py: the benches simulate the drawn block's extraction (capacitance
+* only), which gives the wire loads; none are estimated here
 
 * pass one input while on is high
 * nmos 8u/0.6u and pmos 16u/0.5u: 1.10 kohm worst over 0.5..2.5 V at ss, 3.0 V, 85 C
-* (tables/tg_ron.csv), so six in series stay under 8 kohm at both slow corners;
-* pmos twice as wide to carry the upper half of the range, where the nmos is nearly off
+* (tables/tg_ron.csv), so six in series stay under 8 kohm at both slow corners (the drawn
+* tree: 6.48 kohm worst, slow_hot, 1.9 V, dec6_ron in signoff run signoff/dec6.toml);
+* pmos twice as wide to carry the upper half of the range, where the nmos is nearly off;
+* junction areas and perimeters as drawn: the kit's PCells' 0.34 um source and drain strips
 .subckt dec6_gate a z on onb vdd vss
-xmn a on z vss sg13_hv_nmos w=8u l=0.6u ng=1 as=3.04p ad=3.04p ps=16.76u pd=16.76u
-xmp a onb z vdd sg13_hv_pmos w=16u l=0.5u ng=1 as=6.08p ad=6.08p ps=32.76u pd=32.76u
+xmn a on z vss sg13_hv_nmos w=8u l=0.6u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmp a onb z vdd sg13_hv_pmos w=16u l=0.5u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 .ends dec6_gate
 
 * select in1 while s is high
@@ -55,10 +59,4 @@ xq19 p12 p13 p14 p15 r3 b2 b3 bb2 bb3 vdd vss dec6_quad
 * select on bits 4 and 5
 xq20 r0 r1 r2 r3 out b4 b5 bb4 bb5 vdd vss dec6_quad
 
-* estimated wire loads, 0.1 fF/um, across the tap pitch
-Cw_r0 r0 vss 8f
-Cw_r1 r1 vss 8f
-Cw_r2 r2 vss 8f
-Cw_r3 r3 vss 8f
-Cw_out out vss 30f
 .ends dec6
