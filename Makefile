@@ -19,40 +19,44 @@ noise: deps layout
 	$(SIGNOFF) sim $(CONFIG) noisecurve --corner typ
 	$(PYTHON) scripts/plot.py noisecurve build/signoff/velt.sim.noisecurve/spec/noisecurve/typ doc/noise.png
 
+# the drawn blocks, each with its own sign-off configuration signoff/BLOCK.toml
+BLOCKS := core gstring dec6
+
 # draw the blocks and measure their two kit rules, run the extractors' tests, then every
 # configuration in signoff/
 test: deps rules ctrl-netlist model
 	$(PYTHON) -m pytest -q tests
 	status=0; \
-	$(SIGNOFF) run signoff/core.toml || status=1; \
-	$(SIGNOFF) run signoff/dec6.toml || status=1; \
+	for block in $(BLOCKS); do $(SIGNOFF) run signoff/$$block.toml || status=1; done; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \
 	echo "== signoff/pending: what is not met or not built"; cat signoff/pending; \
 	exit $$status
 
-# the drawn blocks: layout, and the core's checks and extraction (signoff/core.toml; each
-# other block's in signoff/BLOCK.toml)
-.PHONY: layout drc lvs pex rules layout-png
-layout:
-	$(PYTHON) layout/core.py build/layout/core.gds
-	$(PYTHON) layout/dec6.py build/layout/dec6.gds
+# the drawn blocks: layout/BLOCK.py draws build/layout/BLOCK.gds; signoff's DRC, LVS and
+# extraction of each (signoff/BLOCK.toml)
+.PHONY: layout drc lvs pex rules layout-png $(addprefix layout-,$(BLOCKS))
+layout: $(addprefix layout-,$(BLOCKS))
+
+$(addprefix layout-,$(BLOCKS)): layout-%:
+	$(PYTHON) layout/$*.py build/layout/$*.gds
 
 drc: layout
-	$(SIGNOFF) run signoff/core.toml --only drc
+	for block in $(BLOCKS); do $(SIGNOFF) run signoff/$$block.toml --only drc || exit 1; done
 
 lvs: layout
-	$(SIGNOFF) run signoff/core.toml --only lvs
+	for block in $(BLOCKS); do $(SIGNOFF) run signoff/$$block.toml --only lvs || exit 1; done
 
 pex: layout
-	$(SIGNOFF) extract signoff/core.toml core
+	for block in $(BLOCKS); do $(SIGNOFF) extract signoff/$$block.toml $$block || exit 1; done
 
 # the project's own measure of two kit rules (LU.b, wide-metal spacing); fails on any violation
 rules: layout
-	$(PYTHON) scripts/rules.py build/layout/core.gds --top core --gate
-	$(PYTHON) scripts/rules.py build/layout/dec6.gds --top dec6 --gate
+	for block in $(BLOCKS); do \
+	  $(PYTHON) scripts/rules.py build/layout/$$block.gds --top $$block --gate || exit 1; done
 
 layout-png: layout
 	$(PYTHON) layout/plot.py build/layout/core.gds doc/core.png
+	$(PYTHON) layout/plot.py build/layout/gstring.gds doc/gstring.png "64 R1 units between two dummies, taps down to the bottom edge at 6 um"
 	$(PYTHON) layout/plot.py build/layout/dec6.gds doc/dec6.png "in0..in63 along the top, out at the bottom"
 
 # each block's shortest bench at the four crossings of process, supply and temperature that the

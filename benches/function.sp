@@ -137,7 +137,7 @@ else
   if alive
     echo "lines_wrong = $&wrong"
     echo "err_lsb = $&err"
-    echo "err_lsb = $&reset_err"
+    echo "reset_err_lsb = $&reset_err"
   else
     echo "running checks failed, no figures"
   end

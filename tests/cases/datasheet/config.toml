@@ -18,3 +18,12 @@ unit = "V"
 about = "largest gate-drain voltage"
 corners = ["slow_cold"]
 stretch = true
+
+[[spec]]
+name = "reset_error"
+figure = "function.reset_err_lsb"
+min = -5
+max = 5
+unit = "LSB"
+about = "error after a reset"
+at = {code = [0, 1023]}
