@@ -23,7 +23,7 @@ set numdgt=12
 set dot = "."
 set exponent = "e-3"
 shell rm -f carry.txt
-save v(code_in) v(xdut.dac) v(out) v(xdut.xbias.nr) v(xdut.xcomp.foot) v(vrefh) v(vrefl)
+save v(code_in) v(xdut.dac) v(out) v(xdut.xbias.nr) v(xdut.foot) v(vrefh) v(vrefl)
 
 * step the codes down from 1023, each point from the last
 dc vindex 127 0 -1
@@ -37,7 +37,7 @@ while n lt 128
   let code = floor(v(code_in)[n] + 0.5)
   let vdac = v(xdut.dac)[n]
   let ibias_ua = v(xdut.xbias.nr)[n]/33e3*1e6
-  let foot_pct = 100*(v(xdut.xcomp.foot)[n] - v(vrefl)[n])/(v(vrefh)[n] - v(vrefl)[n])
+  let foot_pct = 100*(v(xdut.foot)[n] - v(vrefl)[n])/(v(vrefh)[n] - v(vrefl)[n])
   let out_mv = 1000*(v(out)[n] - vdac)
   let alive = (ibias_ua gt 1.25) and (ibias_ua lt 5) and (abs(foot_pct) lt 5) and (abs(out_mv) lt 50)
 

@@ -1,6 +1,5 @@
 * velt compensation loop gain
 .include ../spice/velt_path.spice
-.include ../spice/comp_open.spice
 .include supplies.inc
 .param code=512 mode=1 cload=10p
 
@@ -15,7 +14,7 @@ xgs vrefh vrefl t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t
 xvl vrefl t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63 vl b4 b5 b6 b7 b8 b9 bb4 bb5 bb6 bb7 bb8 bb9 vdd vss dec6
 xvh t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63 vrefh vh b4 b5 b6 b7 b8 b9 bb4 bb5 bb6 bb7 bb8 bb9 vdd vss dec6
 xcore vh vl dac b0 b1 b2 b3 bb0 bb1 bb2 bb3 pg pcg ng ncg vdd vss core
-xcomp vrefh vrefl pg pcg ng ncg icomp vdd vss foot sense comp_open
+xcomp vrefh vrefl pg pcg ng ncg icomp vdd vss foot sense comp
 xbias ibuf icomp vdd vss bias
 xbuf dac out out fast fastb ibuf vdd vss buffer
 Cw_vh vh vss 40f

@@ -61,7 +61,7 @@ cload vcap 0 50p
 
 .control
 set numdgt=10
-save v(vcap) v(out) v(vrefh) v(vrefl) v(xdut.xa.xp.dac) v(xdut.xa.xp.xbias.nr) v(xdut.xa.xp.xcomp.foot)
+save v(vcap) v(out) v(vrefh) v(vrefl) v(xdut.xa.xp.dac) v(xdut.xa.xp.xbias.nr) v(xdut.xa.xp.foot)
 save v(xdut.xa.b9) v(xdut.xa.b8) v(xdut.xa.b7) v(xdut.xa.b6) v(xdut.xa.b5) v(xdut.xa.b4) v(xdut.xa.b3) v(xdut.xa.b2) v(xdut.xa.b1) v(xdut.xa.b0)
 save v(xdut.xa.bb9) v(xdut.xa.bb8) v(xdut.xa.bb7) v(xdut.xa.bb6) v(xdut.xa.bb5) v(xdut.xa.bb4) v(xdut.xa.bb3) v(xdut.xa.bb2) v(xdut.xa.bb1) v(xdut.xa.bb0)
 save v(xdut.xa.fast) v(xdut.xa.fastb)
@@ -78,7 +78,7 @@ if tend lt 6.99u
 else
   * check bias, foot and buffer at the start
   meas tran nr_start find v(xdut.xa.xp.xbias.nr) at=0.4u
-  meas tran foot_start find v(xdut.xa.xp.xcomp.foot) at=0.4u
+  meas tran foot_start find v(xdut.xa.xp.foot) at=0.4u
   meas tran refh_start find v(vrefh) at=0.4u
   meas tran refl_start find v(vrefl) at=0.4u
   meas tran out_start find v(out) at=0.4u

@@ -64,7 +64,7 @@ alterparam first = $&m
 alterparam tmode = $&tm
 reset
 * the save list is given after the reset: set before it, every node is kept
-save v(vcap) v(out) v(xdut.xa.xp.dac) v(xdut.xa.xp.xbias.nr) v(xdut.xa.xp.xcomp.foot) v(mode_src)
+save v(vcap) v(out) v(xdut.xa.xp.dac) v(xdut.xa.xp.xbias.nr) v(xdut.xa.xp.foot) v(mode_src)
 
 * run from the start state's operating point to 4 us after the mode edge
 * The final value comes from the final state's operating point, since the quiet loop's last
@@ -80,7 +80,7 @@ if tend lt (tstop - 1e-9)
 else
   * running checks on the start, before the code edge
   meas tran nr_start find v(xdut.xa.xp.xbias.nr) at=0.4u
-  meas tran foot_start find v(xdut.xa.xp.xcomp.foot) at=0.4u
+  meas tran foot_start find v(xdut.xa.xp.foot) at=0.4u
   meas tran out_start find v(out) at=0.4u
   meas tran dac_start find v(xdut.xa.xp.dac) at=0.4u
   let ibias_ua = nr_start/33e3*1e6

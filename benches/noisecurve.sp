@@ -23,7 +23,7 @@ foreach m 0 1
   reset
   op
   let ibias_ua = v(xdut.xbias.nr)/33e3*1e6
-  let foot_pct = 100*(v(xdut.xcomp.foot) - v(vrefl))/(v(vrefh) - v(vrefl))
+  let foot_pct = 100*(v(xdut.foot) - v(vrefl))/(v(vrefh) - v(vrefl))
   let out_mv = 1000*(v(out) - v(xdut.dac))
   echo "mode $m: ibias_ua $&ibias_ua foot_pct $&foot_pct out_mv $&out_mv"
   noise v(vcap) vnoise dec 20 100 10meg

@@ -19,7 +19,7 @@ op
 
 * running checks; offset alone must not trip the output check
 let ibias_ua = v(xdut.xbias.nr)/33e3*1e6
-let foot_pct = 100*(v(xdut.xcomp.foot) - v(vrefl))/(v(vrefh) - v(vrefl))
+let foot_pct = 100*(v(xdut.foot) - v(vrefl))/(v(vrefh) - v(vrefl))
 let out_mv = 1000*(v(out) - v(xdut.dac))
 let alive = (ibias_ua gt 1.25) & (ibias_ua lt 5) & (abs(foot_pct) lt 5) & (abs(out_mv) lt 50)
 echo "ibias_ua $&ibias_ua foot_pct $&foot_pct out_mv $&out_mv"

@@ -55,7 +55,7 @@ if $started
     let ibias_ua = v(xdut.xbias.nr)/33e3*1e6
     let ibias_up_ua = $ibias_up_ua
     let up_ok = ($t_up_us gt 24.99) & (ibias_up_ua gt 1.25) & (ibias_up_ua lt 5) & (abs(ibias_ua - ibias_up_ua) lt 0.05*ibias_up_ua)
-    let foot_pct = 100*(v(xdut.xcomp.foot) - v(vrefl))/(v(vrefh) - v(vrefl))
+    let foot_pct = 100*(v(xdut.foot) - v(vrefl))/(v(vrefh) - v(vrefl))
     let out_mv = 1000*(v(out) - v(xdut.dac))
     let alive = up_ok & (ibias_ua gt 1.25) & (ibias_ua lt 5) & (abs(foot_pct) lt 5) & (abs(out_mv) lt 5)
     echo "code $c: ibias_up_ua $&ibias_up_ua ibias_ua $&ibias_ua foot_pct $&foot_pct out_mv $&out_mv"

@@ -29,15 +29,15 @@ foreach order 0 1
   alterparam order = $order
   reset
   * the save list is given after each reset, which would otherwise leave every node saved
-  save v(vcap) v(xdut.xp.xbias.nr) v(xdut.xp.xcomp.foot) i(vrefh_src) i(vrefl_src)
+  save v(vcap) v(xdut.xp.xbias.nr) v(xdut.xp.foot) i(vrefh_src) i(vrefl_src)
   tran 50n 60u uic
 
   * peak reference current, final state and sense ripple
   let iref_peak_ma = 1000*max(vecmax(abs(i(vrefh_src))), vecmax(abs(i(vrefl_src))))
   meas tran vcap_end find v(vcap) at=58u
   meas tran nr_end find v(xdut.xp.xbias.nr) at=58u
-  meas tran foot_max max v(xdut.xp.xcomp.foot) from=50u to=60u
-  meas tran foot_min min v(xdut.xp.xcomp.foot) from=50u to=60u
+  meas tran foot_max max v(xdut.xp.foot) from=50u to=60u
+  meas tran foot_min min v(xdut.xp.foot) from=50u to=60u
   let err_lsb = (vcap_end - (0.5 + 512*lsb))/lsb
   let ibias_ua = nr_end/33e3*1e6
   let foot_ripple_mv = 1000*(foot_max - foot_min)

@@ -37,7 +37,7 @@ xd4 vl c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 dac b0 b1 b2 b3 bb0 bb
 xco vhc vlc pg pcg ng ncg vdd vss compout
 vac vhc vh 0
 vas vl vlc 0
-xcomp vrefh vrefl pg pcg ng ncg icomp vdd vss comp
+xcomp vrefh vrefl pg pcg ng ncg icomp vdd vss foot foot comp
 xbias ibuf icomp vdd vss bias
 xbuf dac out out fast fastb ibuf vdd vss buffer
 Cw_vh vh vss 40f
@@ -71,7 +71,7 @@ foreach m 0 1
 
   * running checks at every position
   let ibias_ua = v(xdut.xbias.nr)/33e3*1e6
-  let foot_pct = 100*(v(xdut.xcomp.foot) - v(vrefl))/(v(vrefh) - v(vrefl))
+  let foot_pct = 100*(v(xdut.foot) - v(vrefl))/(v(vrefh) - v(vrefl))
   let out_mv = 1000*(v(out) - v(xdut.dac))
   let ibias_lo = vecmin(ibias_ua)
   let ibias_hi = vecmax(ibias_ua)

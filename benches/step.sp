@@ -44,7 +44,7 @@ foreach dir 1 0
   alterparam up = $dir
   reset
   * the save list is given after each reset, which would otherwise leave every node saved
-  save v(vcap) v(out) v(xdut.xa.xp.dac) v(xdut.xa.xp.xbias.nr) v(xdut.xa.xp.xcomp.foot) v(vrefh) v(vrefl) v(d0_src)
+  save v(vcap) v(out) v(xdut.xa.xp.dac) v(xdut.xa.xp.xbias.nr) v(xdut.xa.xp.foot) v(vrefh) v(vrefl) v(d0_src)
   * 4.5 us after the edge: the slower edge settles in 1.66 us (slow_cold), and settle.py counts the
   * final value only over a flat last 2 us (0.01 mV of drift there at slow_cold, against 0.49 mV
   * allowed). A 10 ns largest step in place of 2 ns leaves the settling times unchanged to the
@@ -53,7 +53,7 @@ foreach dir 1 0
 
   * running checks on the start, just before the edge
   meas tran nr_start find v(xdut.xa.xp.xbias.nr) at=0.4u
-  meas tran foot_start find v(xdut.xa.xp.xcomp.foot) at=0.4u
+  meas tran foot_start find v(xdut.xa.xp.foot) at=0.4u
   meas tran out_start find v(out) at=0.4u
   meas tran dac_start find v(xdut.xa.xp.dac) at=0.4u
   let ibias_ua = nr_start/33e3*1e6

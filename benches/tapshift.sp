@@ -43,7 +43,7 @@ let shift_lsb = shift/lsb
 
 * running checks at every position
 let ibias_ua = v(xdut.xbias.nr)/33e3*1e6
-let foot_pct = 100*(v(xdut.xcomp.foot) - v(vrefl))/(v(vrefh) - v(vrefl))
+let foot_pct = 100*(v(xdut.foot) - v(vrefl))/(v(vrefh) - v(vrefl))
 let out_mv = 1000*(v(out) - v(xdut.dac))
 let ibias_lo = vecmin(ibias_ua)
 let ibias_hi = vecmax(ibias_ua)

@@ -22,7 +22,7 @@ tran 1n 2n
 
 * running checks
 let ibias_ua = v(xdut.xa.xp.xbias.nr)[0]/33e3*1e6
-let foot_pct = 100*(v(xdut.xa.xp.xcomp.foot)[0] - v(vrefl)[0])/(v(vrefh)[0] - v(vrefl)[0])
+let foot_pct = 100*(v(xdut.xa.xp.foot)[0] - v(vrefl)[0])/(v(vrefh)[0] - v(vrefl)[0])
 let out_mv = 1000*(v(out)[0] - v(xdut.xa.xp.dac)[0])
 let alive = (ibias_ua gt 1.25) & (ibias_ua lt 5) & (abs(foot_pct) lt 5) & (abs(out_mv) lt 5)
 echo "ibias_ua $&ibias_ua foot_pct $&foot_pct out_mv $&out_mv"

@@ -35,7 +35,7 @@ noise v(out) vinject dec 5 10 1meg
 * running checks and offset on the operating point of ac
 setplot op1
 let ibias_ua = v(xdut.xbias.nr)/33e3*1e6
-let foot_pct = 100*(v(xdut.xcomp.foot) - v(vrefl))/(v(vrefh) - v(vrefl))
+let foot_pct = 100*(v(xdut.foot) - v(vrefl))/(v(vrefh) - v(vrefl))
 let vos_mv = 1000*(v(out) - v(xdut.dac))
 let fast_v = v(fast)
 echo "buffer_op $&fast_v $&ibias_ua $&foot_pct $&vos_mv"

@@ -117,7 +117,7 @@ def read_table(path):
 def path_checks(table):
     """The carry deck's running checks at every point of the sweep."""
     ibias_ua = table["v(xdut.xbias.nr)"] / 33e3 * 1e6
-    foot_pct = 100 * (table["v(xdut.xcomp.foot)"] - table["v(vrefl)"]) / (
+    foot_pct = 100 * (table["v(xdut.foot)"] - table["v(vrefl)"]) / (
         table["v(vrefh)"] - table["v(vrefl)"])
     out_mv = 1000 * (table["v(out)"] - table["v(xdut.dac)"])
     say(f"path checks: ibias_ua {ibias_ua.min():.4f} .. {ibias_ua.max():.4f}, "

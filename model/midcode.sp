@@ -21,7 +21,7 @@ cload vcap 0 50p
 set wr_singlescale
 set wr_vecnames
 option numdgt=15
-save v(code_in) v(vrefh) v(vrefl) v(xdut.dac) v(out) v(xdut.xbias.nr) v(xdut.xcomp.foot)
+save v(code_in) v(vrefh) v(vrefl) v(xdut.dac) v(out) v(xdut.xbias.nr) v(xdut.foot)
 
 * step the codes down from 1023, each point from the last, at the configuration's tolerances
 * first: its code 1023, solved from scratch, shows that the deck drew the carry deck's sample
@@ -32,6 +32,6 @@ wrdata midcode_config.dat v(code_in) v(xdut.dac)
 * from code 1023 to 1016 stopped 66.6 uV (0.034 LSB) off the solution (typ sample 1, F40)
 option reltol=1e-7 vntol=1e-9
 dc vindex 65 0 -1
-wrdata midcode.dat v(code_in) v(vrefh) v(vrefl) v(xdut.dac) v(out) v(xdut.xbias.nr) v(xdut.xcomp.foot)
+wrdata midcode.dat v(code_in) v(vrefh) v(vrefl) v(xdut.dac) v(out) v(xdut.xbias.nr) v(xdut.foot)
 .endc
 .end

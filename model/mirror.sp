@@ -17,7 +17,7 @@
 * the amplifier's tail (its offset) and the cascode gate lines; a shared bias would leave that out
 * of the spread, and bias has one comp output only.
 .subckt mirror_copy top vrefl vh vl vdd vss
-xcomp top vrefl pg pcg ng ncg icomp vdd vss comp
+xcomp top vrefl pg pcg ng ncg icomp vdd vss foot foot comp
 xbias ibuf icomp vdd vss bias
 xout vh vl pg pcg ng ncg vdd vss compout
 * the buffer's bias input held near its diode's level, so that the ibuf outputs stay saturated
@@ -106,7 +106,7 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11 12
   let irep[{$k}-1] = i(vrep{$k})
   let isrc[{$k}-1] = i(vvh{$k})
   let isnk[{$k}-1] = -i(vvl{$k})
-  let foot[{$k}-1] = v(xc{$k}.xcomp.foot)
+  let foot[{$k}-1] = v(xc{$k}.foot)
   let nr[{$k}-1] = v(xc{$k}.xbias.nr)
 end
 wrdata mirror.dat irep isrc isnk foot nr

@@ -22,7 +22,7 @@ xvh t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20
 xcore vh vl dac b0 b1 b2 b3 bb0 bb1 bb2 bb3 pg pcg ng ncg vdd vss core
 
 * compensation current source and bias
-xcomp vrefh vrefl pg pcg ng ncg icomp vdd vss comp
+xcomp vrefh vrefl pg pcg ng ncg icomp vdd vss foot foot comp
 xbias ibuf icomp vdd vss bias
 
 * output buffer

@@ -75,7 +75,7 @@ def synthetic_sweep(seed=3):
     irep = 0.49e-6
     codes = [1023, 0] + [c for k in range(1, 64) for c in (16 * k - 1, 16 * k)]
     table = {name: [] for name in ["v(code_in)", "v(vrefh)", "v(vrefl)", "v(xdut.vh)", "v(xdut.vl)",
-                                   "v(xdut.dac)", "v(out)", "v(xdut.xbias.nr)", "v(xdut.xcomp.foot)"]
+                                   "v(xdut.dac)", "v(out)", "v(xdut.xbias.nr)", "v(xdut.foot)"]
              + [f"v(xdut.t{k})" for k in range(1, 64)] + [f"v(xdut.xcore.c{j})" for j in range(1, 16)]}
     for code in codes:
         p = code // 16
