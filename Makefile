@@ -33,6 +33,7 @@ test: deps rules ctrl-netlist model
 .PHONY: layout drc lvs pex rules layout-png
 layout:
 	$(PYTHON) layout/core.py build/layout/core.gds
+	$(PYTHON) layout/comp.py build/layout/comp.gds
 
 drc: layout
 	$(SIGNOFF) run signoff/core.toml --only drc
@@ -46,6 +47,7 @@ pex: layout
 # the project's own measure of two kit rules (LU.b, wide-metal spacing); fails on any violation
 rules: layout
 	$(PYTHON) scripts/rules.py build/layout/core.gds --top core --gate
+	$(PYTHON) scripts/rules.py build/layout/comp.gds --top comp --gate
 
 layout-png: layout
 	$(PYTHON) layout/plot.py build/layout/core.gds doc/core.png
