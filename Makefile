@@ -20,7 +20,7 @@ noise: deps layout
 	$(PYTHON) scripts/plot.py noisecurve build/signoff/velt.sim.noisecurve/spec/noisecurve/typ doc/noise.png
 
 # the drawn blocks, each with its own sign-off configuration signoff/BLOCK.toml
-BLOCKS := core gstring dec6
+BLOCKS := core gstring dec6 comp
 
 # draw the blocks and measure their two kit rules, run the extractors' tests, then every
 # configuration in signoff/
@@ -58,6 +58,7 @@ layout-png: layout
 	$(PYTHON) layout/plot.py build/layout/core.gds doc/core.png
 	$(PYTHON) layout/plot.py build/layout/gstring.gds doc/gstring.png "64 R1 units between two dummies, taps down to the bottom edge at 6 um"
 	$(PYTHON) layout/plot.py build/layout/dec6.gds doc/dec6.png "in0..in63 along the top, out at the bottom"
+	$(PYTHON) layout/plot.py build/layout/comp.gds doc/comp.png "the replica array with its dummy ring, the amplifier and mirrors beside it"
 
 # each block's shortest bench at the four crossings of process, supply and temperature that the
 # corners leave out, outside CI (doc/crossings.md)
