@@ -125,6 +125,18 @@ def settling_time(times, values, t0, band, final_time=None, flat=2e-6, flat_band
     return left - t0
 
 
+def residue(times, values, t0, after, final):
+    """Largest distance of the trace from final between t0 + after and the record's end."""
+    if after < 0:
+        raise TraceError("the residue's start must not lie before t0")
+    start = t0 + after
+    if not times[0] <= start < times[-1]:
+        raise TraceError(f"the residue's start {start:g} s lies outside the record")
+    window = [value_at(times, values, start)]
+    window += [v for t, v in zip(times, values) if t > start]
+    return max(abs(v - final) for v in window)
+
+
 def read_final(path):
     """A final value in volts, the one number in a file the deck wrote from an operating point."""
     try:
@@ -158,10 +170,17 @@ def main(argv=None):
     parser.add_argument("--final-from", action="append", default=[],
                         help="file holding the final value from the final operating point, once per trace")
     parser.add_argument("--name", default="settle_us", help="figure name")
+    parser.add_argument("--residue-after", type=float,
+                        help="also print residue_lsb: the largest distance from the final value "
+                             "(which --final-from must give) from this long after the edge to the "
+                             "record's end, s")
+    parser.add_argument("--lsb", type=float, help="one LSB in volts, for residue_lsb")
     parser.add_argument("files", nargs="+", help="wrdata files, relative to $SIGNOFF_DIR")
     args = parser.parse_args(argv)
     if args.final_from and len(args.final_from) != len(args.files):
         parser.error("give --final-from once for each trace")
+    if args.residue_after is not None and not (args.final_from and args.lsb):
+        parser.error("--residue-after needs --final-from and --lsb")
 
     failed = False
     for number, name in enumerate(args.files):
@@ -175,6 +194,9 @@ def main(argv=None):
             if args.final_from:
                 final = read_final(run_path(args.final_from[number]))
                 print(f"settle: {name}: final value {final:.9f} V from {args.final_from[number]}")
+            if args.residue_after is not None:
+                distance = residue(times, values, t0, args.residue_after, final)
+                print(f"residue_lsb = {distance / args.lsb:.6f}")
             seconds = settling_time(times, values, t0, args.band, args.final_time, args.flat,
                                     args.flat_band, final)
         except TraceError as error:

@@ -10,28 +10,21 @@ XMF fsw ibias vss vss sg13_hv_nmos w=24u l=4u ng=1 as=9.12p ad=9.12p ps=48.76u p
 XMSW pt slow fsw vss sg13_hv_nmos w=4u l=0.6u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u $ full-swing gate, L >= 0.6 um
 XMPD pt pt vdd vdd sg13_hv_pmos w=24u l=2u ng=1 as=9.12p ad=9.12p ps=48.76u pd=48.76u $ 0.67 uA/um fast
 
-* slow edge of the fast current, ~1 us after the quiet capacitor is connected
-* Keep the fast current for ~1 us after the connection, so that the capacitor's small charge
-* error (the replica's, below) is removed at the fast loop's speed; MFC charges slow at once when
-* the capacitor is disconnected, so quiet-to-fast acts at once.
-XRS1 connb sl1 vss rppd w=1u l=190u $ four 50 kohm units, 200 kohm
-XRS2 sl1 sl2 vss rppd w=1u l=190u
-XRS3 sl2 sl3 vss rppd w=1u l=190u
-XRS4 sl3 slow vss rppd w=1u l=190u
-XCS slow vss cap_cmim w=58u l=58u $ 5 pF
-XMFC slow conn connb vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u $ fast charge of slow
-
-* boost the first stage while the quiet capacitor is newly connected
-* The gate plate joins g1 some mV off g1's settled value (the replica's diode sits at its own
-* VDS, not at the output device's: 5.2 mV at code 0, slow_hot), and the loop with 50 pF removes
-* that charge at gm1/50 pF. 1.5x the fast current for the ~1 us that slow stays high after the
-* connection removes it sooner; 2x slowed case 9 at slow_cold and stopped the solver at
-* fast_cold (design failures, F41). Off in fast mode (conn low) and in quiet mode (slow low).
-XMFB fsb ibias vss vss sg13_hv_nmos w=12u l=4u ng=1 as=4.56p ad=4.56p ps=24.76u pd=24.76u $ 1.5x the master, 7.5 uA
-XMBT1 pt slow fsb1 vss sg13_hv_nmos w=4u l=0.6u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u $ as MSW
-XMBT2 fsb1 cnd fsb vss sg13_hv_nmos w=4u l=0.6u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u $ only once connected
-XRB cnd conn vss rppd w=1u l=190u $ 50 kohm
-XCB cnd vss cap_cmim w=26u l=26u $ ~1 pF: tau ~50 ns, so the boost's turn-on is no step for the solver
+* fast current off before the quiet capacitor is connected
+* A fast-to-quiet edge sets the latch (cl, below); slow then falls through 100 kohm and 4 pF
+* (tau 0.4 us) and MSW drops the first-stage current to the quiet 0.8 uA in ~0.5 us, while the
+* loop still runs on the 3.5 pF capacitor alone (GBW ~0.7 MHz at the quiet current), which
+* removes the charge and the offset change of that drop in well under 1 us. Only then (slow2,
+* ~0.1 us later, below the NOR's threshold) is the 50 pF capacitor connected, so the quiet loop
+* is left with the plate's small charge error alone. MFC charges slow at once when the latch
+* resets, so quiet-to-fast acts at once.
+XRS1 clb sl1 vss rppd w=1u l=190u $ two 50 kohm units, 100 kohm
+XRS2 sl1 slow vss rppd w=1u l=190u
+XCS slow vss cap_cmim w=52u l=52u $ 4 pF: tau 0.4 us
+XMFC slow cl clb vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u $ fast charge of slow
+XRS3 slow slow2 vss rppd w=1u l=190u $ 50 kohm
+XCS2 slow2 vss cap_cmim w=26u l=26u $ ~1 pF: slow2 lags slow by ~0.05 us
+XMFC2 slow2 cl clb vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u $ fast charge of slow2
 
 * NMOS side reference
 XMPN nt pt vdd vdd sg13_hv_pmos w=24u l=2u ng=1 as=9.12p ad=9.12p ps=48.76u pd=48.76u $ copy of the reference
@@ -94,7 +87,27 @@ XMHP vg conn qg vdd sg13_hv_pmos w=40u l=0.5u ng=4 as=15.2p ad=15.2p ps=80.76u p
 
 * output gate replica, holds the quiet plate in fast mode
 XMR vg vg vdd vdd sg13_hv_pmos w=48u l=1u ng=6 as=18.24p ad=18.24p ps=96.76u pd=96.76u $ 3/10 of the output device, 45 uA in all: its gm sets how fast the plate returns after a hop
-XMRS vg sg vss vss sg13_hv_nmos w=67.2u l=4u ng=4 as=25.54p ad=25.54p ps=135.16u pd=135.16u $ 42 uA: with MCL the replica carries 3/10 of the sink
+XMRS vg sg vss vss sg13_hv_nmos w=65u l=4u ng=4 as=24.7p ad=24.7p ps=130.76u pd=130.76u $ 40.6 uA: with MCL and MVT the replica carries 3/10 of the sink
+
+* the replica's gate at the output device's drain voltage
+* The replica's diode sits at its own VDS (~0.9 V), the output device at vdd - out (0.5 to 3.1 V)
+* and the sink at out, so with a fixed replica current g1's settled value moved 8.7 mV against
+* vg over the output range (+5.2 mV at code 0, -3.5 mV at code 1023, slow_hot), and the quiet
+* capacitor took that charge at each connection. MVT draws (out - VGS)/RVT more through the
+* replica as out rises, which moves vg with g1: 2.9 uA over the range, ~3 mV/uA at vg. With
+* MRS 1.4 uA below 3/10 of the sink, g1 - vg stays within -0.5 to +2.7 mV at every corner and
+* code (fast-mode .dc of the buffer alone, 0.5 to 2.5 V); under 0.8 V out MVT is off.
+XMVT vg out svt vss sg13_hv_nmos w=8u l=1u ng=1 as=3.04p ad=3.04p ps=16.76u pd=16.76u $ follower: wide, so RVT sets its current
+XRVT1 svt vt1 vss rppd w=1u l=200u $ ten 52 kohm units, 520 kohm: ~0.3 uA per 100 mV of out
+XRVT2 vt1 vt2 vss rppd w=1u l=200u
+XRVT3 vt2 vt3 vss rppd w=1u l=200u
+XRVT4 vt3 vt4 vss rppd w=1u l=200u
+XRVT5 vt4 vt5 vss rppd w=1u l=200u
+XRVT6 vt5 vt6 vss rppd w=1u l=200u
+XRVT7 vt6 vt7 vss rppd w=1u l=200u
+XRVT8 vt7 vt8 vss rppd w=1u l=200u
+XRVT9 vt8 vt9 vss rppd w=1u l=200u
+XRVT10 vt9 vss vss rppd w=1u l=200u
 
 * class-AB clamp on vg: MR2 and MB set the clamp gate one VSG below an unloaded copy of vg;
 * MCL, 2x MB, idles at 3 uA and sinks the plate current once vg rises above the copy (square
@@ -117,9 +130,9 @@ XMNL yn sg vss vss sg13_hv_nmos w=0.8u l=4u ng=1 as=0.3p ad=0.3p ps=2.36u pd=2.3
 XMBST out yn vss vss sg13_hv_nmos w=96u l=1u ng=8 as=36.48p ad=36.48p ps=192.76u pd=192.76u $ 24x
 
 * connection of the quiet capacitor
-* A fast-to-quiet edge connects the capacitor only once the output is not slewing, so that a hop
-* in the same latch event finishes at the fast speed: a set-reset latch, reset by fast at once,
-* set when fast has been low for ~0.15 us (fd0; covers the code path's delay to g1) and the slew
+* A fast-to-quiet edge drops the fast current and then connects the capacitor only once the
+* output is not slewing, so that a hop in the same latch event finishes at the fast speed: a
+* set-reset latch (cl), reset by fast at once, set when fast has been low for ~0.15 us (fd0; covers the code path's delay to g1) and the slew
 * detector yb is low. yb rises while the output device carries over twice its 150 uA (MSNS3
 * against MYS) or the falling-slew boost is on (MDP1).
 XRD1 fast fd1 vss rppd w=1u l=190u $ two 50 kohm units: 100 kohm
@@ -157,18 +170,27 @@ XMS1 s1 yh vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4
 XMS2 set fd0 s1 vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
 XMS3 set yh vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
 XMS4 set fd0 vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
-* conn = NOR(fast, connq), connq = NOR(set, conn)
+* cl = NOR(fast, clq), clq = NOR(set, cl)
 XMC1 c1 fast vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
-XMC2 conn connq c1 vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
-XMC3 conn fast vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
-XMC4 conn connq vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+XMC2 cl clq c1 vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+XMC3 cl fast vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+XMC4 cl clq vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
 XMQ1 q1 set vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
-XMQ2 connq conn q1 vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
-XMQ3 connq set vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
-XMQ4 connq conn vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
-* connb = NOT conn, for the switches' other gates and the current edge
-XMI1 connb conn vdd vdd sg13_hv_pmos w=4u l=0.5u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u $ drives the RC and four gates
-XMI2 connb conn vss vss sg13_hv_nmos w=2u l=0.6u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+XMQ2 clq cl q1 vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+XMQ3 clq set vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+XMQ4 clq cl vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+* clb = NOT cl, for the slow RC
+XMI1 clb cl vdd vdd sg13_hv_pmos w=4u l=0.5u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u $ drives the RC
+XMI2 clb cl vss vss sg13_hv_nmos w=2u l=0.6u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+* conn = NOR(clb, slow2): the capacitor is connected once the latch is set and the fast current
+* is off; it drops at once with cl
+XMN1 n1 clb vdd vdd sg13_hv_pmos w=4u l=0.5u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u $ series pair, drives connb's inverter
+XMN2 conn slow2 n1 vdd sg13_hv_pmos w=4u l=0.5u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
+XMN3 conn clb vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+XMN4 conn slow2 vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u $ long: the NOR turns at slow2 ~1 V, with MSW off
+* connb = NOT conn, for the switches' other gates
+XMI3 connb conn vdd vdd sg13_hv_pmos w=4u l=0.5u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u $ drives four gates
+XMI4 connb conn vss vss sg13_hv_nmos w=2u l=0.6u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
 
 * estimated wire loads
 Cw_g1 g1 vss 40f

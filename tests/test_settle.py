@@ -221,3 +221,37 @@ def test_cli_drifting_tail_prints_no_figure(tmp_path, capsys):
     captured = capsys.readouterr()
     assert "settle_us" not in captured.out
     assert "tail still drifts" in captured.err
+
+
+def test_residue_is_the_largest_distance_after_its_start():
+    # a kick of 0.7 mV at 3 us on a settled trace: from 2 us after the edge at 1 us it counts,
+    # from 2.5 us after it only its decayed tail does
+    times = [i * 1e-8 for i in range(501)]
+    values = [1.0 + (7e-4 * math.exp(-(t - 3e-6) / 5e-6) if t >= 3e-6 else 0.0) for t in times]
+    assert settle.residue(times, values, 1e-6, 2e-6, 1.0) == pytest.approx(7e-4, rel=1e-6)
+    late = settle.residue(times, values, 1e-6, 2.5e-6, 1.0)
+    assert late == pytest.approx(7e-4 * math.exp(-0.5e-6 / 5e-6), rel=1e-3)
+    # a value below the final counts as much as one above it
+    assert settle.residue(times, [2.0 - v for v in values], 1e-6, 2e-6, 1.0) == pytest.approx(7e-4, rel=1e-6)
+
+
+def test_residue_start_outside_the_record_fails():
+    times, values = exponential(0.5, 2.5, 0.2e-6, end=4e-6)
+    with pytest.raises(settle.TraceError, match="outside the record"):
+        settle.residue(times, values, 1e-6, 3e-6, 2.5)
+
+
+def test_cli_prints_residue_in_lsb(tmp_path, capsys):
+    write_with_edge(tmp_path, *exponential(0.5, 2.5, 0.2e-6, end=6e-6), 1e-6, name="mc.dat")
+    (tmp_path / "mc_final.txt").write_text("2.4995\n")
+    assert settle.main(["--edge", "--band", "1.953125e-3", "--final-from", str(tmp_path / "mc_final.txt"),
+                        "--residue-after", "2e-6", "--lsb", "1.953125e-3", str(tmp_path / "mc.dat")]) == 0
+    out = capsys.readouterr().out
+    assert float(out.split("residue_lsb = ")[1].split()[0]) == pytest.approx(0.5e-3 / 1.953125e-3, rel=1e-3)
+
+
+def test_cli_residue_needs_a_final_value(tmp_path, capsys):
+    write_with_edge(tmp_path, *exponential(0.5, 2.5, 0.2e-6), 1e-6, name="mc.dat")
+    with pytest.raises(SystemExit):
+        settle.main(["--edge", "--band", "1e-3", "--residue-after", "2e-6", "--lsb", "1e-3",
+                     str(tmp_path / "mc.dat")])

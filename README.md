@@ -6,17 +6,19 @@ resistor-resistor string DAC with current compensation, no buffers between its s
 unity-gain output buffer with a fast mode for band hops and a quiet mode for low noise.
 
 ```
- vrefh -+ [gstring] 64 x R1, taps t0..t64 --+--[dec6 VL]-- vl --+     d9..d0, mode (1.2 V)
- vrefl -+                                   +--[dec6 VH]-- vh --+          |
-                                                                |     [lshift] x 11 -> 3.3 V
-        +--------------------------- core -----------------------+
+ vrefh -+ [gstring]* 64 x R1, taps t0..t64 -+--[dec6 VL]*-- vl --+     d9..d0, mode (1.2 V)
+ vrefl -+                                   +--[dec6 VH]*-- vh --+          |
+                                                                 |     [lshift] x 11 -> 3.3 V
+        +--------------------------- core* ----------------------+
         | compout: PMOS source I -> vh,  NMOS sink I <- vl        |
         | cstring: 16 x R2 from vl to vh;  dec4 -> dac            |
         +------------------------------+--------------------------+
- [comp] replica 1024 x R2 from vrefh to foot;          dac
+ [comp]* replica 1024 x R2 from vrefh to foot;         dac
         amplifier + NMOS sense hold foot = vrefl;   [buffer] -> out -- 1 kohm -- vcap -- cload
         mirror gates pg pcg ng ncg -> compout
  [bias] constant-gm master with start-up -> comp, buffer
+
+ * drawn: layout/NAME.py, signed off alone by signoff/NAME.toml, simulated from its extraction
 ```
 
 The compensation current I = (vrefh - vrefl) / (1024 R2) equals the channel string's own current
@@ -143,43 +145,64 @@ capacitor (GBW ~3.4 MHz) and a class-B boost that sinks up to 360 uA on a fallin
 mode the first stage runs at 0.8 uA and a 50 pF Miller capacitor is switched in at its gate
 plate (loop ~50 kHz). In fast mode both plates of that capacitor are held: the output plate
 stays on out, and the gate plate sits on a replica of the output device's gate with a class-AB
-clamp that sources and sinks a hop's plate current. A fast-to-quiet edge connects the capacitor
-through a set-reset latch once fast has been low for ~0.15 us and the output has stopped
-slewing (a detector on the output device's current and on the boost, held 0.3 us past its last
-trip and armed only within ~2.4 us of the edge), and drops the first-stage current ~1 us later;
-quiet-to-fast acts at once. For that ~1 us the first stage runs at 1.5 times its fast current:
-the replica's gate voltage is some mV off g1's settled value (5.2 mV at code 0 at slow_hot in a
-hand copy of the mode-change run of case 9 that also wrote g1 and the replica, on the buffer
-before this boost, core extracted and other blocks schematic; failure F29), since the replica's
-diode does not sit at the output device's VDS, and the connection leaves that charge for the
-loop with 50 pF to remove. This makes up for the replica's offset; it does not remove it, and
-case 9 at slow_hot meets the 2 us row by 0.05 us. The design failures F18 to F33 and F41 record how
-it got there.
+clamp that sources and sinks a hop's plate current. The replica's current follows out (MVT, an
+NMOS follower of out over 520 kohm), so that its gate moves with g1's settled value over the
+output range: g1 - vg stays within -0.5 to +2.7 mV at every corner and code, where a fixed
+replica current left +5.2 to -3.5 mV at slow_hot (fast-mode .dc of the buffer alone, 0.5 to
+2.5 V; F43).
 
-## The drawn core
+A fast-to-quiet edge sets a latch once fast has been low for ~0.15 us and the output has
+stopped slewing (a detector on the output device's current and on the boost, held 0.3 us past
+its last trip and armed only within ~2.4 us of the edge). The latch first drops the first-stage
+current to its quiet value (~0.5 us) while the loop still runs on the 3.5 pF capacitor alone,
+which removes the drop's charge in well under 1 us, and only then connects the 50 pF capacitor;
+quiet-to-fast acts at once. What the connection leaves, the plate's charge error (g1 - vg and
+the hold switch's channel charge), is removed by the quiet loop (~5 us at slow_hot): that is the
+row mode_change_residue's miss, with three recorded attempts (F43, F45, F46). The design failures
+F18 to F33, F41 and F43 to F46 record how the sequence got here.
 
-![velt's drawn core](doc/core.png)
+## The drawn blocks
 
-The core as `layout/core.py` draws it: the channel string above (16 R2 units of rppd, 1 um by
-15.295 um, side by side in one orientation, with a dummy unit at each end, joined as a
-serpentine so that the current runs up and down in turn), the 4-bit tree of 30 transmission
-gates below with its N-well ties between the four groups of gates, and compout at the right
-(each mirror output beside its cascode, the PMOS pair above the NMOS pair). The plot is
-`make layout-png` (layout/plot.py) of the layout drawn at commit e3c08af, 2026-12-25; later
-commits do not change the drawing. The script places the kit's PCells (layout/pcell.py runs one
-PCell a process under the kit's KLayout Python) and draws the wires, contacts, ties and port
-labels with gdstk; `make layout` writes `build/layout/core.gds`, which is never committed.
+Four blocks are drawn, each by a short script of its own (`layout/NAME.py`, sharing the few
+helpers of `layout/common.py`), each signed off alone by `signoff/NAME.toml` (kind analog: the
+kit's KLayout DRC deck, LVS by Magic and netgen against its schematic, the capacitance
+extraction, and one row on the block alone), and each simulated from its extraction
+(capacitance only) in every bench of velt that holds it. The scripts place the kit's PCells
+(layout/pcell.py runs one PCell a process under the kit's KLayout Python) and draw the wires,
+contacts, ties and port labels with gdstk; `make layout` writes `build/layout/NAME.gds`, which is
+never committed. `make drc`, `make lvs` and `make pex` run signoff's checks of every block; `make
+rules` runs the project's own measure of two kit rules (`scripts/rules.py`: LU.b, every part of
+an N+ area outside a well within 20 um of a substrate tie, and the wide-metal spacing rules) on
+every block and fails on any violation. The areas are signoff's LVS figure NAME.area_um2 (the
+bounding box), from the run named under Results.
 
-`signoff/core.toml` (kind analog) signs the core off alone: the kit's KLayout DRC deck, LVS by
-Magic and netgen against `spice/core.spice`, the capacitance extraction, and the row
-core_tap_dnl on the extracted core. `make drc`, `make lvs` and `make pex` run those checks;
-`make rules` runs the project's own measure of two kit rules (`scripts/rules.py`: LU.b, every
-part of an N+ area outside a well within 20 um of a substrate tie, and the wide-metal spacing
-rules) and fails on any violation. In velt's own run the core is simulated from its extraction
-(capacitance only): every bench that holds velt_path uses it, so carry_dnl, step_settle and most
-other figures come from the extracted core with every other block on its schematic (with its
-estimated wire loads). The residue bench is the exception: it rebuilds the path from the core's
-schematic parts, so that ammeters sit at the channel string's ends.
+| block | drawing and matching | area, um^2 | row on the block alone (nominal) |
+|---|---|---|---|
+| core | cstring (16 R2 units, rppd 1 x 15.295 um, one orientation, end dummies, serpentine), dec4 (30 gates in one row), compout | AREA_core | core_tap_dnl: DNL of the 15 channel tap steps within 0.01 LSB |
+| gstring | 64 R1 units (rppd 4 x 15.16 um) side by side at 6 um in one orientation, a dummy at each end, serpentine; taps t1..t63 down Metal3 links to the bottom edge at the 6 um pitch | AREA_gstring | gstring_tap_dnl: every unit step within 0.01 LSB of the mean, through the references' 100 ohm |
+| dec6 | 126 gates in one row under the 64 inputs at gstring's 6 um pitch, in tree order, every input with the same wire; drawn once, placed twice (VL and VH trees) | AREA_dec6 | dec6_ron: worst on-resistance over the 64 inputs from 0.5 to 2.5 V at most 8 kohm |
+| comp | the replica's 1024 R2 units (cstring's unit and orientation) as 8 rows of 128 in a ring of dummies; the amplifier pair and its load each split in two, A B B A; the sense device beside its copy, each one 20 um finger like compout's sink (F48); the Miller capacitor and an 18-unit nulling resistor | AREA_comp | comp_copy_error: a compout twin's current against the replica's, at vh 2.5 V and vl 0.5 V, within 1 % |
+
+The rows run without mismatch, so that their figure comes from the geometry that the extraction
+reads back: a gstring unit drawn 0.2 % long (inside LVS's 1 % size tolerance) fails
+gstring_tap_dnl at 0.031 LSB while LVS still matches, which is the planted layout fault of
+`signoff/gstring.toml` (`tests/faults/gstring_unit_long.patch`); the core's planted fault, strap
+7 of the channel string drawn two units long, must fail its LVS.
+
+comp's cell carries its loop open (ports foot and sense, the amplifier's sensing input), and
+velt_path ties the two, so that the compensation-loop bench opens the loop in the drawn block
+itself. The residue bench rebuilds the path from the core's schematic parts, so that ammeters sit
+at the channel string's ends; every other bench of velt simulates all four drawn blocks from
+their extraction, and the buffer, bias, level shifters and the nets between blocks from their
+schematics with estimated wire loads.
+
+![the core](doc/core.png)
+![the global string](doc/gstring.png)
+![the 6-bit tree](doc/dec6.png)
+![the compensation source](doc/comp.png)
+
+The plots are `make layout-png` (layout/plot.py); each title names the commit of the script that
+drew it.
 
 ## The input latch
 

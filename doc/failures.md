@@ -583,3 +583,124 @@ below are those whose record survives, and each names where it was seen and in w
   a corner, is 0.000262 LSB at typ, 0.000264 at slow_cold, 0.000604 at slow_hot and 0.000473 at
   fast_cold against the row's 0.15 LSB (`signoff sim signoff/velt.toml modelmatch --corner
   CORNER -j 2`, one corner at a time, 2026-12-25; core extracted, other blocks schematic).
+
+## F43: the replica's gate moved against g1 over the output range (mode_change_residue, attempt 1)
+
+- What failed: after a fast-to-quiet edge settled at code 0, vcap left its final value by up to
+  0.73 LSB between 2 and 4 us after the edge (slow_hot case 0; `signoff sim signoff/velt.toml
+  modechange --corner slow_hot --at case=0`, 2026-12-26, core extracted, other blocks
+  schematic), where the row mode_change_residue allows 0.25 LSB.
+- Cause, first part: the replica diode MR that holds the quiet capacitor's gate plate in fast mode
+  sits at its own VDS (~0.9 V), the output device at vdd - out and the sink at out, so g1's
+  settled value moved against vg by 8.7 mV over the output range (+5.2 mV at code 0, -3.5 mV at
+  code 1023, slow_hot; .dc of the buffer alone in fast mode, 0.5 to 2.5 V, every corner).
+- Fix tried: MVT, an NMOS follower of out with 520 kohm under it, draws (out - VGS)/R more
+  through the replica as out rises, and MRS gives 1.4 uA less: g1 - vg then stays within -0.5
+  to +2.7 mV at every corner and code. Case 9 settled in 1.675 us (from 1.948) but the residue
+  at slow_hot case 0 fell only to 0.57 LSB: most of it came ~1 us after the connection, when
+  the first-stage current dropped with the quiet capacitor connected (about 1 LSB: the 1.5x
+  boost's own offset, -0.73 mV at slow_hot code 0, and ~60 fC from the internal nodes). The same
+  step with the slow RC's capacitor at 2.5 pF and at 10 pF was the same size, only earlier or
+  later: charge, not rate. MVT is kept.
+
+## F44: without the boost, case 9 did not settle
+
+- What failed: with MVT (F43) and the 1.5x first-stage boost removed, case 9 at slow_hot never
+  entered the 1 LSB band within its record (still outside at 2.57 us), and the residue of case
+  0 was 0.51 LSB (same command, cases 0 to 2 and 8 to 11, 2026-12-26).
+- Cause: with the capacitor connected while the fast current still ran and then dropped, the
+  drop's charge (F43) remained; the boost had been what made up for the old replica offset in
+  the hop cases.
+- Fix: none in this form; F45 reorders the sequence.
+
+## F45: dropping the fast current before the connection (mode_change_residue, attempt 2)
+
+- What failed: the fast-to-quiet sequence turned round (the latch's set drops the first-stage
+  current through slow, tau 0.4 us, while the loop still runs on the 3.5 pF capacitor alone, and
+  the quiet capacitor is connected ~0.1 us after the drop, through slow2), with the boost
+  removed. Settling improved at every corner (worst case 9, 0.914 us at slow_hot, from 1.948 us;
+  typ 1.067, slow_cold 1.312, fast_cold 0.959 us), but the residue stayed over 0.25 LSB in the
+  settled cases: 0.53 LSB at slow_hot case 0, 0.58 at fast_cold case 0 (`signoff sim
+  signoff/velt.toml modechange --corner CORNER`, 2026-12-26).
+- Cause: the drop's charge is now removed by the 0.7 MHz loop on the small capacitor within
+  ~0.3 us (vcap within 0.11 LSB of its final value through it, slow_hot case 0), but at the
+  connection the plate's charge error, the replica's g1 - vg (F43) together with the hold
+  switch's channel charge (~65 fC onto the plate as MHP opens: both plates ended 0.33 mV above
+  g1's old value in a hand run of case 0 at slow_hot that wrote g1 and qg), is left to the quiet
+  loop, ~5 us at slow_hot, and the residue then tracks g1 - vg at the code (0.53 LSB at code 0
+  with +0.96 mV, 0.15 LSB at code 512 with -0.19 mV, slow_hot).
+- Fix: kept, for its settling; the residue is listed as not met.
+
+## F46: a follower of g1 on the plate before the connection (mode_change_residue, attempt 3)
+
+- What failed: (a) a follower of g1 (NMOS pair with density-matched PMOS loads, 80 uA) that
+  held the plate from the latch's set to the connection, its tail switched on for that window:
+  the tail's step kicked g1 through the pair's gate capacitance, +1.1 LSB at vcap 0.3 us after
+  the edge, and cases 0, 2, 8, 9 and 10 at slow_hot no longer settled within 2 us; (b) the same
+  follower always on at 8 uA, closed on its own output and switched onto the plate, with the
+  connection 1.5 us after the set: its output sat 0.01 mV from g1 at rest, but while the current
+  dropped the plate drifted 1.1 mV above g1 (gm 110 uS against the plate's current) and vcap 0.85
+  LSB off, and the later connection fell inside the 2 to 4 us window: residue 0.60 LSB at slow_hot
+  case 0 (`signoff sim signoff/velt.toml modechange --corner slow_hot`, 2026-12-26). A dummy
+  switch that takes up the hold switch's channel charge (half of MHP, opposite gate) made the
+  residue 0.82 LSB: that charge had been offsetting part of g1 - vg.
+- Cause: the plate needs a holder as stiff as the replica (0.45 mS and the class-AB clamp) whose
+  level is g1's own; an open-loop replica (F43) misses by up to 2.7 mV over the corners, and a
+  follower stiff enough at the plate needs tens of uA idle or a switched tail that kicks g1.
+- Fix: none; the follower and the dummy are not in the netlist. mode_change_residue stays on
+  signoff/pending with its best figure and these three records (F43, F45, F46).
+
+## F47: dec6_ron at three voltages missed the worst on-resistance
+
+- What failed: the first dec6ron bench swept the 64 inputs at 0.5, 1.5 and 2.5 V only and gave
+  5.49 kohm at slow_hot, which its row's words placed at 2.5 V (`signoff run
+  signoff/dec6.toml`, 2026-12-26).
+- Cause: a gate's on-resistance peaks near 1.9 V, where the NMOS is nearly off and the PMOS not
+  yet fully on; the true worst is 6.48 kohm there.
+- Fix: the bench sweeps 0.5 to 2.5 V in 0.1 V steps, which holds the three voltages; the 0.1 V
+  grid reads about 0.5 % under the peak (5.69 against 5.66 kohm at slow_cold, checked at 0.05 V).
+
+## F48: comp's sense device split into fingers copied 1.6 % low
+
+- What failed: splitting the sense device xms1 and its copy xmc1 (20u/10u) into two 10u halves
+  each, to interdigitate them, made a half-width pair carry 1.6 % less than one 20u device at
+  0.49 uA (.op at tt; four 5u fingers: 4.4 % less).
+- Cause: the narrow-width effect of the kit's hv NMOS; compout's sink xmn1, the twin, is one
+  20 um finger, so split sense devices alone would miss comp_copy_error's 1 %.
+- Fix: each stays one 20 um finger, the two side by side in one orientation.
+
+## F49: comp_copy_error missed at the slow corners through the shunt conductance
+
+- What failed: the row at slow_cold and slow_hot, 1.02 % and 1.04 % against 1 %.
+- Cause: rshunt = 1e12 (the configuration's option) puts ~1.5 pA on every node, and the
+  replica string's ~1000 nodes lose 0.6 to 1 % of the 0.49 uA before the foot; without a shunt
+  the copy error is 0.03 %.
+- Fix: benches/compcopy.sp sets rshunt = 1e13 (a leak near 0.1 %); with 1e14 and 1e15 the
+  extraction's ~1300 floating resistor-body nodes kept the gmin stepping running for minutes.
+  The 1e12 leak stays in velt's benches that simulate the replica, where it moves the
+  compensation current by up to ~1 %.
+
+## F50: comp's PMOS rows failed LU.a, and two rows' links crossed
+
+- What failed: the kit's DRC found 18 LU.a errors (P+ at the bottom of the PMOS rows more than
+  20 um from the N-well tie above them); with one shared Metal2 channel, the Metal3 links of the
+  NMOS and PMOS rows crossed.
+- Fix: a second N-well tie strip below each well; a routing channel for each row, and five
+  Metal3 joins to the right of the rows.
+
+## F51: with comp drawn, the mode-change operating points failed at slow_cold
+
+- What failed: `signoff sim signoff/velt.toml modechange` with comp simulated from its
+  extraction: 10 of the 12 cases at slow_cold stopped before the transient ("Transient op
+  failed, timestep too small", after dynamic gmin, true gmin and source stepping had failed), and
+  4 of 5 mismatch samples of case 9 at slow_hot (2026-12-26). With comp's schematic the same case
+  solved by dynamic gmin stepping.
+- Cause: Magic's extraction gives each rppd body a node of its own that only capacitors join to
+  the rest: 1318 in comp (18 in the core, 66 in gstring), each resting on rshunt's 1e-12 S alone
+  in an operating point. Removing those capacitors (4829) from a copy of the run's netlist let
+  the same operating point converge; so did a looser pivot bound.
+- Fix: `pivrel=1e-5 pivtol=1e-16` in every configuration's options. The operating point of
+  slow_cold case 0 then converges by dynamic gmin stepping to the solution of the copy without
+  those nodes, to ten digits (foot 0.50197082532 V, out 0.50285307259 V); KLU and rshunt 1e11
+  also converged, but KLU fails other whole-macro points (F27) and rshunt 1e11 leaks ten times
+  the replica current.
