@@ -1,6 +1,7 @@
 * velt function at one code, from its complement
 .include ../spice/velt.spice
 .include supplies.inc
+.include klu.inc
 .param code=341
 .csparam code={code}
 .csparam supply={vdd}

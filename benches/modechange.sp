@@ -2,6 +2,7 @@
 .include ../spice/velt.spice
 .include latchpins.inc
 .include supplies.inc
+.include klu.inc
 .param start=512 next=512 first=1 tcode=0.5u tmode=1u cload=50p case=0
 .csparam case={case}
 
@@ -86,7 +87,10 @@ else
   let ibias_ua = nr_start/33e3*1e6
   let foot_pct = 100*(foot_start - 0.5)/2
   let out_mv = 1000*(out_start - dac_start)
-  let alive = (ibias_ua gt 1.25) & (ibias_ua lt 5) & (abs(foot_pct) lt 5) & (abs(out_mv) lt 5)
+  * the buffer's offset window is 25 mV here, not the nominal benches' 5 mV: the mismatch row
+  * runs this bench with the buffer's offset (sigma ~3 mV at code 512, larger at codes 0 and
+  * 1023; 6.2 mV in one sample at code 1023, slow_hot), while a dead buffer is hundreds of mV off
+  let alive = (ibias_ua gt 1.25) & (ibias_ua lt 5) & (abs(foot_pct) lt 5) & (abs(out_mv) lt 25)
   echo "case $&case: start $&s next $&n fast $&m mode edge $&tm: ibias_ua $&ibias_ua foot_pct $&foot_pct out_mv $&out_mv"
 
   * trace for the settling extractor, with the mode source whose edge it times from, only from a running start

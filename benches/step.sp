@@ -2,6 +2,7 @@
 .include ../spice/velt.spice
 .include latchpins.inc
 .include supplies.inc
+.include klu.inc
 .param up=1 cload=50p
 .param low={vddd*(1-up)} high={vddd*up}
 

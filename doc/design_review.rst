@@ -299,3 +299,79 @@ clean-clone CI run of that commit.
        nearest the row's limits.
      - ``tests/test_datasheet.py``: two values of one row at one corner, in both orders;
        ``make datasheet`` on the final CI run.
+
+Review of the quiet-entry repair, model check and datasheet
+-----------------------------------------------------------
+
+Held on the netlists, benches, failure notes, datasheet and README up to commit e2fd84e, on the
+clean-clone CI run of 722848b, on a rerun of the function bench at typ (code 1023, a 40 us
+record), and on a reading of the plan for the drawn global path and compensation source (M1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R15
+     - The datasheet's offset and gain table took the function row's worst value per code, which
+       was the reset reading (code 0, +1.67 LSB at typ) for every code: it printed a gain error
+       of +0.003 LSB where code 1023 reads -1.50 LSB and the gain error is about -3.2 LSB (the two
+       references' 100 ohm each drop ~1.6 LSB of the string current).
+     - serious
+     - The function bench prints the reset reading as its own figure, ``reset_err_lsb``, under
+       the project row reset_error (the function row's limits, every corner); the datasheet reads
+       each code's own function figure.
+     - ``tests/test_datasheet.py``: the reset and code readings differ, in both orders of the
+       file, and the offset and gain come from the code readings; the datasheet's table at every
+       corner from the final CI run, its typ line against transfer_error: RESULT_R15
+   * - R16
+     - The datasheet named a folder of the machine that made it as its run's location.
+     - moderate
+     - The run is named by command and commit, its folder as ``build/signoff/velt`` of the clone
+       that ran it.
+     - ``tests/test_datasheet.py``: no absolute path and no folder of the test's machine in the
+       datasheet.
+   * - R17
+     - Mode change met with 0.05 us to spare (1.948 us, slow_hot case 9), and every fast-to-quiet
+       case ended 0.12 to 0.77 LSB from its final value 4 us after the edge; at slow_hot case 0
+       vcap moved to +0.70 LSB 3 us after the edge and decayed with ~5 us. The bench had no
+       mismatch samples.
+     - serious
+     - The replica's current follows out (MVT), so that vg moves with g1's settled value (F43);
+       a fast-to-quiet edge drops the first-stage current before it connects the quiet capacitor
+       (F45), which removes the drop's charge on the small capacitor's fast loop, and the 1.5x
+       boost goes. A follower of g1 on the plate and a dummy for the hold switch's charge were
+       tried and not kept (F46).
+     - ``modechange``: row mode_change_target (every case at most 1.7 us), row
+       mode_change_residue (at most 0.25 LSB from 2 to 4 us after the edge, cases settled before
+       it; pending, attempts F43, F45, F46), row mode_change_mismatch (case 9 at slow_hot with 5
+       mismatch samples, at most 2 us); the 2 us row mode_change_settle stays: RESULT_R17
+   * - R18
+     - At crossing x1 (ss, -40 C, 3.0 V, typical passives) the power-up run stopped with no
+       recorded attempt, and the noise operating point failed after four attempts that blamed the
+       solver.
+     - moderate
+     - RESULT_R18_FIX
+     - ``make crossings``, ``doc/crossings.md``: RESULT_R18
+   * - R19
+     - Supply current rose from 317.6 to 359.9 uA at typ, 45 uA of it the idle plate holder; no
+       block may add idle current until the class-AB output (section (d) of the plan).
+     - moderate
+     - The drawn blocks add no current; MVT moves 1.4 uA of the replica's sink onto a follower of
+       out, and the boost, which ran only after a connection, goes.
+     - ``idd`` at typ, row supply_current: RESULT_R19 (at most 370 uA by this review, 400 uA by
+       the row).
+   * - M1
+     - The drawn blocks' own rows run on capacitance-only extractions; with mismatch,
+       gstring_tap_dnl cannot pass (one step's sigma ~0.031 LSB against 0.01).
+     - moderate
+     - The three block rows run at nominal, so that their figure comes from the drawn geometry
+       read back by the extraction; wire resistance stays unextracted and the strings' straps
+       wide and short.
+     - ``signoff/gstring.toml``, ``signoff/dec6.toml``, ``signoff/comp.toml`` in CI; the planted
+       fault ``tests/faults/gstring_unit_long.patch`` (one unit 0.2 % long, inside LVS's
+       tolerance) fails gstring_tap_dnl at 0.031 LSB while LVS matches.

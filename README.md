@@ -259,9 +259,9 @@ Run the DAC (a code staircase on velt, latch and macro, at the typical corner, p
 The committed `doc/staircase.png` and `doc/noise.png` are from `make tran` and `make noise` in a
 fresh clone of commit e4fdc88, 2026-12-25, with the core extracted.
 
-Pass the tests (pytest on the extractors and scripts, `make rules` on the drawn core, the latch's
-netlist and the model, then `signoff run` on `signoff/core.toml` and `signoff/velt.toml`, then
-the list of what is not met):
+Pass the tests (pytest on the extractors and scripts, `make rules` on the four drawn blocks, the
+latch's netlist and the model, then `signoff run` on `signoff/core.toml`, `gstring.toml`,
+`dec6.toml`, `comp.toml` and `velt.toml`, then the list of what is not met):
 
     make test
 
@@ -271,8 +271,8 @@ Other targets:
 |---|---|
 | `make noise` | output noise density at code 512 in both modes (`doc/noise.png`) |
 | `make tables` | the sizing tables in `tables/`, from ngspice sweeps |
-| `make layout`, `drc`, `lvs`, `pex` | draws the core into `build/layout/core.gds`, then signoff's DRC, LVS and extraction of it |
-| `make rules`, `layout-png` | the project's own measure of LU.b and the wide-metal spacing on the core; its plot `doc/core.png` |
+| `make layout`, `drc`, `lvs`, `pex` | draws the four blocks into `build/layout/NAME.gds` (`make layout-NAME` one of them), then signoff's DRC, LVS and extraction of each |
+| `make rules`, `layout-png` | the project's own measure of LU.b and the wide-metal spacing on each drawn block; their plots `doc/NAME.png` |
 | `make model`, `inl` | compiles the Verilog-A model; the INL over 200 seeds on it at typ |
 | `make ctrl`, `flow`, `ctrl-netlist` | the latch's Icarus bench, its OpenROAD flow, its synthesised SPICE netlist |
 | `make datasheet` | `doc/datasheet.md` and its plots from the last whole run (`RUN_NAME="..."` names the run) |
@@ -289,7 +289,7 @@ Other targets:
 | OpenROAD flow scripts (`$FLOW_HOME`), Yosys, OpenROAD, OpenSTA | the latch's synthesis, place and route, and timing at the slow and fast Liberty corners |
 | Python 3 with numpy, matplotlib, pytest, gdstk | sizing tables, extractors, the model's fit, plots, tests, the layout and rules scripts (`requirements.txt`) |
 | KLayout's Python (`$PYTHON_EXE`) | the kit's PCells, one a process (`layout/pcell.py`) |
-| KLayout, Magic, netgen | DRC, extraction and LVS of the drawn core, run by signoff |
+| KLayout, Magic, netgen | DRC, extraction and LVS of the drawn blocks, run by signoff |
 | make | the targets above |
 
 ## Layout of the repository
@@ -301,8 +301,8 @@ Other targets:
 | `model/` | the Verilog-A model and its generator, the block-run decks, the fit and the inl and modelmatch benches |
 | `rtl/`, `tb/`, `flow/` | velt_ctrl in SystemVerilog, its self-checking bench, its flow configuration and script |
 | `scripts/` | sizing tables, the DNL/INL, settling and device-stress extractors, the latch's bench and netlist converter, plots, the datasheet |
-| `layout/` | `core.py`, the script that draws the core; `pcell.py` (one kit PCell); `plot.py` |
+| `layout/` | `core.py`, `gstring.py`, `dec6.py`, `comp.py`, the scripts that draw the blocks; `common.py` (their shared helpers); `pcell.py` (one kit PCell); `plot.py` |
 | `tests/` | pytest cases of the extractors and scripts (`tests/cases/` holds their inputs); `tests/faults/` the planted faults' patches |
-| `signoff/` | `velt.toml` (cells, benches, project rows, faults), the locked `velt.limits.toml`, `core.toml` (the drawn core alone), `pending` |
+| `signoff/` | `velt.toml` (cells, benches, project rows, faults), the locked `velt.limits.toml`, `core.toml`, `gstring.toml`, `dec6.toml`, `comp.toml` (each drawn block alone), `pending` |
 | `tables/` | sizing tables, written by `scripts/tables.py` |
-| `doc/` | the datasheet, the review table `design_review.rst`, the design failures `failures.md`, the bench times of the CI run (`scripts/bench_times.py`), the crossing runs (`scripts/crossings.py`), plots and the core's layout |
+| `doc/` | the datasheet, the review table `design_review.rst`, the design failures `failures.md`, the bench times of the CI run (`scripts/bench_times.py`), the crossing runs (`scripts/crossings.py`), plots and the drawn blocks' layouts |

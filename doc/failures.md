@@ -699,8 +699,31 @@ below are those whose record survives, and each names where it was seen and in w
   the rest: 1318 in comp (18 in the core, 66 in gstring), each resting on rshunt's 1e-12 S alone
   in an operating point. Removing those capacitors (4829) from a copy of the run's netlist let
   the same operating point converge; so did a looser pivot bound.
-- Fix: `pivrel=1e-5 pivtol=1e-16` in every configuration's options. The operating point of
-  slow_cold case 0 then converges by dynamic gmin stepping to the solution of the copy without
-  those nodes, to ten digits (foot 0.50197082532 V, out 0.50285307259 V); KLU and rshunt 1e11
-  also converged, but KLU fails other whole-macro points (F27) and rshunt 1e11 leaks ten times
-  the replica current.
+- Fix, first: `pivrel=1e-5 pivtol=1e-16` in every configuration's options. A deck of the
+  operating point alone of slow_cold case 0 then converged by dynamic gmin stepping to the
+  solution of the copy without those nodes, to ten digits (foot 0.50197082532 V, out
+  0.50285307259 V); KLU and rshunt 1e11 also converged it (rshunt 1e11 leaks ten times the
+  replica current). But in the whole run (`signoff run signoff/velt.toml`, 2026-12-26) the
+  benches' own operating points still failed at slow_cold with Sparse: step, function at code
+  682, 10 of 12 mode-change cases, and 4 of 5 mismatch samples of case 9 at slow_hot.
+- Fix, kept: the function, mode-change and step decks include benches/klu.inc. With KLU the 12
+  mode-change cases at slow_cold, step and function at code 682 solve their operating points
+  (`signoff sim` of each at slow_cold, 2026-12-26; step 1.3115 us, mode change worst 1.3117 us,
+  the figures of the earlier runs with comp's schematic). The pivot bounds stay in the options.
+
+## F52: with mismatch, case 9 at slow_hot does not settle within 1 LSB
+
+- What failed: row mode_change_mismatch, case 9 at slow_hot with 5 mismatch samples: samples 3
+  and 4 were still outside 1 LSB of their final value at the record's end (residue 1.95 and
+  1.29 LSB), samples 2 settled in 0.93 us, and samples 1 and 5 gave no trace, since the bench's
+  running check then held the buffer's offset to 5 mV (6.2 mV at code 1023 in sample 1)
+  (`signoff sim signoff/velt.toml modechange --corner typ,slow_hot,fast_cold`, 2026-12-26). The
+  same case at typ and fast_cold left 1 of 5 samples each outside the band.
+- Cause: the final value is the quiet mode's operating point. With mismatch the buffer's offset
+  differs between the modes, since the folded cascode's current error is referred to the input
+  by gm/ID ~9 in fast mode and 22 to 30 in quiet mode, so after a fast-to-quiet edge vcap moves
+  by that difference at the quiet loop's speed (~5 us at slow_hot). Without mismatch the two
+  offsets agree within 0.04 LSB at code 0 and 0.38 LSB at code 1023 (slow_hot).
+- Fix: the running check's offset window is 25 mV in the mode-change bench, so that every sample
+  gives a trace; the row stays on signoff/pending. The offset trim with separate fast and quiet
+  words is what removes the difference; no attempt on the buffer has been made for this row.
