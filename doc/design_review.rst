@@ -327,7 +327,7 @@ record), and on a reading of the plan for the drawn global path and compensation
        each code's own function figure.
      - ``tests/test_datasheet.py``: the reset and code readings differ, in both orders of the
        file, and the offset and gain come from the code readings; the datasheet's table at every
-       corner from the final CI run, its typ line against transfer_error: RESULT_R15
+       corner from the final CI run, its typ line against transfer_error: in the clean-clone CI run of 12d00de the offset and gain error at typ are +1.669 and -3.174 LSB from transfer_error and +1.664 and -3.166 LSB from function; reset_error met at every corner, worst 1.849 LSB (fast_cold)
    * - R16
      - The datasheet named a folder of the machine that made it as its run's location.
      - moderate
@@ -349,7 +349,7 @@ record), and on a reading of the plan for the drawn global path and compensation
      - ``modechange``: row mode_change_target (every case at most 1.7 us), row
        mode_change_residue (at most 0.25 LSB from 2 to 4 us after the edge, cases settled before
        it; pending, attempts F43, F45, F46), row mode_change_mismatch (case 9 at slow_hot with 5
-       mismatch samples, at most 2 us); the 2 us row mode_change_settle stays: RESULT_R17
+       mismatch samples, at most 2 us); the 2 us row mode_change_settle stays: in the clean-clone CI run of 12d00de mode_change_settle and mode_change_target are met at every corner, worst 1.312 us (slow_cold case 9; 1.948 us at slow_hot before); mode_change_residue 0.585 LSB at fast_cold case 0 (missed); mode_change_mismatch samples 3 and 4 outside the band to the record's end (missed, F52; no attempt on the buffer for it)
    * - R18
      - At crossing x1 (ss, -40 C, 3.0 V, typical passives) the power-up run stopped with no
        recorded attempt, and the noise operating point failed after four attempts that blamed the
@@ -363,7 +363,7 @@ record), and on a reading of the plan for the drawn global path and compensation
      - moderate
      - The drawn blocks add no current; MVT moves 1.4 uA of the replica's sink onto a follower of
        out, and the boost, which ran only after a connection, goes.
-     - ``idd`` at typ, row supply_current: RESULT_R19 (at most 370 uA by this review, 400 uA by
+     - ``idd`` at typ, row supply_current: 359.78 uA at typ in the clean-clone CI run of 12d00de (359.93 before) (at most 370 uA by this review, 400 uA by
        the row).
    * - M1
      - The drawn blocks' own rows run on capacitance-only extractions; with mismatch,

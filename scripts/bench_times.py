@@ -105,6 +105,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="each bench's run times from a sign-off run folder")
     parser.add_argument("run_folder", help="the run's folder, e.g. build/signoff/velt")
     parser.add_argument("--title", required=True, help="the run, named in the table's heading")
+    parser.add_argument("--block", action="append", default=[],
+                        help="the run folder of a drawn block's configuration of the same run "
+                             "(build/signoff/NAME), once for each; listed check by check")
     args = parser.parse_args(argv)
     try:
         if not os.path.isdir(args.run_folder):
@@ -124,6 +127,14 @@ def main(argv=None):
         faults = fault_runs(faults_folder) if os.path.isdir(faults_folder) else []
         if checks.get("faults", {}).get("status") not in (None, "n/a") and not faults:
             raise TimesError(f"report.json has a fault stage and {faults_folder} holds no fault run")
+        blocks = []
+        for folder in args.block:
+            if not os.path.isdir(folder):
+                raise TimesError(f"no folder {folder}")
+            block_checks = read_report(folder)
+            ran = [(name, stage_seconds(block_checks, name)) for name in sorted(block_checks)
+                   if block_checks[name].get("status") not in (None, "n/a")]
+            blocks.append((os.path.basename(os.path.normpath(folder)), ran))
     except TimesError as error:
         print(f"bench_times: error: {error}", file=sys.stderr)
         return 2
@@ -165,8 +176,26 @@ def main(argv=None):
             print(f"| {name} | {cores} | {listed} | {wall:.0f} | {minutes:.1f} |")
         print()
         print(f"Fault stage: {fault_total:.0f} core-minutes.")
+    block_total = 0.0
+    if blocks:
+        print()
+        print("## Configurations of the drawn blocks")
+        print()
+        print("Each drawn block's own configuration (signoff/NAME.toml), run before velt's; the time of")
+        print("each check that ran, from its report.json.")
+        print()
+        print("| configuration | checks, s | all checks, s |")
+        print("|---|---|---|")
+        for name, ran in blocks:
+            listed = ", ".join(f"{check} {seconds:.0f}" for check, seconds in ran)
+            total = sum(seconds for _, seconds in ran)
+            block_total += total / 60
+            print(f"| {name} | {listed} | {total:.0f} |")
+        print()
+        print(f"Drawn blocks' configurations: {block_total:.1f} minutes of checks.")
     print()
-    print(f"All runs together: {spec_total + fault_total:.0f} core-minutes.")
+    print(f"All runs together: {spec_total + fault_total + block_total:.0f} core-minutes"
+          + (" (the blocks' checks counted at one core each)." if blocks else "."))
     return 0
 
 

@@ -65,6 +65,7 @@ ROWS = {
     "offset_sigma": ("Untrimmed buffer offset, sigma over samples", PATH),
     "shifter_levels": ("Level-shifter outputs at a wrong rail", MACRO),
     "mode_change_settle": ("Settling after a mode edge", MACRO),
+    "mode_change_target": ("Settling after a mode edge, within 1.7 us", MACRO),
     "mode_change_residue": ("Distance from the final value 2 to 4 us after a mode edge", MACRO),
     "mode_change_mismatch": ("Settling after a mode edge, worst case, with mismatch", MACRO),
     "gate_stress": ("Largest gate-source voltage", ANALOG),
@@ -74,7 +75,8 @@ ROWS = {
 # committed plots that the datasheet shows as they are, and the runs that made them
 NOISE_PNG_RUN = ("`make noise` (bench noisecurve, code 512, 50 pF, typ) in a fresh clone of "
                  "commit e4fdc88, 2026-12-25, core extracted")
-CORE_PNG_RUN = "`make layout-png` of the core drawn at commit e3c08af, 2026-12-25"
+CORE_PNG_RUN = ("`make layout-png` on commit 12d00de, 2026-12-26, of the core as layout/core.py draws it "
+                "(its polygons unchanged since commit e3c08af)")
 
 
 class DatasheetError(ValueError):
@@ -232,7 +234,14 @@ def partial_row(run, spec, corners, text):
     name = spec["figure"].split(".", 1)[1]
     values = []
     for corner, folders in corner_folders(run, spec["bench"], corners, key=spec["name"]).items():
+        if spec.get("corners") and corner not in spec["corners"]:
+            continue
         for folder in folders:
+            # only the runs of this row: its samples, if it has them, and its parameters
+            if bool(spec.get("samples")) != bool(re.search(r"_sample_\d+$", folder.name)):
+                continue
+            if not row_parameters_match(folder.name, corner, spec.get("at", {})):
+                continue
             found = []
             for log in ("run.log", "post.log"):
                 if (folder / log).is_file():
@@ -249,6 +258,24 @@ def partial_row(run, spec, corners, text):
             "unit": spec.get("unit", ""), "where": where, "least": short(least), "greatest": short(greatest),
             "margin": "", "status": f"not measured at {match.group(1)} of {match.group(2)} runs ({match.group(3)})",
             "partial": True}
+
+
+def row_parameters_match(folder_name, corner, at):
+    """Whether a run folder CORNER_P1_V1_..._sample_N holds one of the row's parameter values."""
+    rest = re.sub(r"_sample_\d+$", "", folder_name[len(corner):]).strip("_").split("_")
+    params = {rest[i]: rest[i + 1] for i in range(0, len(rest) - 1, 2)}
+    for key, wanted in at.items():
+        wanted = wanted if isinstance(wanted, list) else [wanted]
+        if key in params and not any(_same(params[key], w) for w in wanted):
+            return False
+    return True
+
+
+def _same(text, wanted):
+    try:
+        return float(text) == float(wanted)
+    except (TypeError, ValueError):
+        return str(text) == str(wanted)
 
 
 def parse_where(text, corners):

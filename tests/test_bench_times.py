@@ -144,3 +144,19 @@ def test_crossings_reads_the_bench_rows_only(tmp_path, capsys, monkeypatch):
     table.write_text(capsys.readouterr().out)
     monkeypatch.setattr(crossings, "BENCH_TIMES", str(table))
     assert crossings.bench_medians() == {"step": ("30", "60"), "modelmatch": ("300", "300")}
+
+
+def test_block_configurations_are_listed_check_by_check(tmp_path, capsys):
+    run = whole_run(tmp_path)
+    block = tmp_path / "gstring"
+    make_report(block, {"drc": {"status": "pass", "seconds": 5.0}, "lvs": {"status": "pass", "seconds": 1.0},
+                        "lef": {"status": "n/a", "seconds": 0.0}})
+    assert bench_times.main([str(run), "--title", "x", "--block", str(block)]) == 0
+    out = capsys.readouterr().out
+    assert "| gstring | drc 5, lvs 1 | 6 |" in out
+    assert "lef" not in out.split("## Configurations of the drawn blocks")[1]
+
+
+def test_missing_block_folder_fails(tmp_path):
+    run = whole_run(tmp_path)
+    assert bench_times.main([str(run), "--title", "x", "--block", str(tmp_path / "none")]) == 2

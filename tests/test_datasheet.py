@@ -371,3 +371,16 @@ def test_unread_text_of_a_row_without_values_fails(tmp_path):
     write_cases(tmp_path, {"typ_case_0": 1.0, "slow_cold_case_0": 1.0})
     with pytest.raises(datasheet.DatasheetError):
         datasheet.partial_row(tmp_path, MODE_SPEC, ["typ", "slow_cold"], "no value somewhere")
+
+
+@pytest.mark.parametrize("name, at, expected", [
+    ("slow_hot_case_9_sample_3", {"case": [9]}, True),
+    ("slow_hot_case_9.0", {"case": [9]}, True),
+    ("slow_hot_case_0", {"case": [9]}, False),
+    ("slow_hot_cload_50p_mode_1", {"cload": ["50p"], "mode": [0, 1]}, True),
+    ("slow_hot_cload_10p_mode_1", {"cload": ["50p"]}, False),
+    ("slow_hot", {}, True)])
+def test_a_partial_row_reads_only_its_own_runs(name, at, expected):
+    # a row without a value in some runs takes the worst of its other runs, never those of another
+    # row of the same bench at other parameters (mode_change_mismatch's case 9 among all cases)
+    assert datasheet.row_parameters_match(name, "slow_hot", at) is expected

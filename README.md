@@ -48,94 +48,108 @@ error, and the main curves.
 
 ## Results
 
-Run line: `bash .ci/run` in a fresh clone of commit 722848b with an empty HOME, on 8 cores with
-eight runs at once, 2026-12-25 23:57 to 2026-12-26 00:41 UTC: wall time 43 minutes 56 seconds
-(2636 s; ceiling 60, aim 30),
-exit status 0; `signoff run signoff/core.toml` SIGNOFF PASS, `signoff run signoff/velt.toml`
-SIGNOFF PASS (spec 20 of 20 items). Corners typ, slow_cold, slow_hot and fast_cold; 30
-mismatch samples a corner for carry_dnl, 30 at typ for offset_sigma, 2 for inl and 3 for model_dnl_match
-and model_midcode_match. The spec stage took 1922 s and the fault stage 667 s; all runs together
-278 core-minutes (`doc/bench_times.md`). The run of e4fdc88 before it, with the same circuits
-and benches, gave the same tables in 2436 s (252 core-minutes).
+Run line: `bash .ci/run` in a fresh clone of commit 12d00de with an empty HOME, on 8 cores with
+eight runs at once, 2026-12-26 05:47 to 06:35 UTC: wall time 48 minutes 23 seconds (2903 s;
+ceiling 60, aim 30), exit status 0; `signoff run` SIGNOFF PASS on `signoff/core.toml`,
+`gstring.toml`, `dec6.toml` and `comp.toml`, and SIGNOFF OPEN on `signoff/velt.toml` (spec 22 of
+24 items, faults 4 of 4): the two open rows, mode_change_residue and mode_change_mismatch, are
+project rows of the mode change, both on `signoff/pending` (below). Every locked row is met at
+every corner. Corners typ, slow_cold, slow_hot and fast_cold; 30 mismatch samples a corner for
+carry_dnl, 30 at typ for offset_sigma, 2 for inl, 3 for model_dnl_match and model_midcode_match,
+and 5 at slow_hot for mode_change_mismatch. velt's spec stage took 2587 s and its fault stage
+240 s; all runs together 355 core-minutes (`doc/bench_times.md`, every bench and configuration).
 
-The run is pytest on the extractors and scripts, `make rules` on the drawn core, the latch's
-synthesis and the model's compilation, then `signoff run` on each configuration in `signoff/`.
-Only SIGNOFF PASS is signed off. Every row is met at every corner it names; two stretch rows
-miss (below).
+The run is pytest on the extractors and scripts, `make rules` on the four drawn blocks, the
+latch's synthesis and the model's compilation, then `signoff run` on each configuration in
+`signoff/`. Only SIGNOFF PASS is signed off.
 
 Which view each figure comes from: the benches on velt_path and the whole-macro benches simulate
-the core (cstring, dec4, compout) from the extraction of `build/layout/core.gds` (capacitance
-only) and every other analog block from its schematic with estimated wire loads, which
-signoff's status column calls "on the schematic". The function, transfer, step,
-supply-current and mode-change benches hold velt, with velt_ctrl's synthesised netlist on the
-kit's standard cells; the power-up and stress benches hold velt_analog. comp_residue comes from
-the residue bench's path rebuilt from the core's schematic parts. inl is the Verilog-A model
-with parameters from that run's block simulations, model_dnl_match and model_midcode_match
-compare it with the transistors on the same sample, ctrl_bench is velt_ctrl's RTL in Icarus,
-and the flow rows are its routed layout. The datasheet (`doc/datasheet.md`, from this run)
-names the view of each row.
+the four drawn blocks (core, gstring, both dec6 trees, comp) from their extraction (capacitance
+only) and the buffer, bias and level shifters from their schematics with estimated wire loads,
+which signoff's status column calls "on the schematic" (it names any block not extracted). The
+function, transfer, step, supply-current and mode-change benches hold velt, with velt_ctrl's
+synthesised netlist on the kit's standard cells; the power-up and stress benches hold
+velt_analog. comp_residue comes from the residue bench's path rebuilt from the core's schematic
+parts with comp extracted. inl is the Verilog-A model with parameters from that run's block
+simulations, model_dnl_match and model_midcode_match compare it with the transistors on the same
+sample, ctrl_bench is velt_ctrl's RTL in Icarus, and the flow rows are its routed layout. The
+datasheet (`doc/datasheet.md`, from this run) names the view of each row.
 
-The tables below are signoff's spec/table.md of the two configurations from that run, with a
-margin column (`python3 scripts/results_table.py TABLE.md`), the distance from the least or
-greatest figure to the limit. Each bench's run times in that run are in `doc/bench_times.md`.
-The review findings and the tests that cover them are in `doc/design_review.rst`.
+The tables below are signoff's spec/table.md of each configuration from that run, with a margin
+column (`python3 scripts/results_table.py TABLE.md`), the distance from the least or greatest
+figure to the limit.
 
 velt (`signoff/velt.toml`):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Margin at the worst corner | Status |
 |---|---|---|---|---|---|---|---|---|
-| global tap shift with the channel string connected and compensated, worst tap over all 64 positions; transistors | at most 0.25 | 0.027967 | LSB | fast_cold | 0.022596 | 0.027967 | 0.222 | met on the schematic |
-| static current out of either global tap into the channel string, as a share of the channel current, times R1/R2; worst over all 64 positions | at most 1.6 | 0.084941 | % | slow_cold | 0.072902 | 0.084941 | 1.515 | met on the schematic |
-| DNL at each of the 63 global carry codes at the buffer input, endpoint LSB, with mismatch; extracted core once drawn | at least -0.5, at most 0.5 | 0.079606 | LSB | slow_cold sample 8 | -0.074848 | 0.079606 | 0.4204 | met on the schematic |
-| worst INL over all codes at the buffer input, endpoint fit, 99th percentile of 200 model seeds; model parameters from this run's block simulations | at most 1 | 0.44399 | LSB | slow_cold sample 1 | 0.38325 | 0.44399 | 0.556 | met on the schematic |
-| worst difference between the model's and the transistors' DNL over the 63 carry codes, same mismatch sample | at most 0.15 | 0.01066 | LSB | slow_cold sample 2 | 0.001743 | 0.01066 | 0.1393 | met on the schematic |
-| output noise density at the load capacitor, code 512, quiet mode, 100 kHz; load 1 kohm and cload | at most 60 | 42.567 | nV/rtHz | typ cload=50p | 34.085 | 42.567 | 17.43 | met on the schematic |
-| fast mode, code 0 to 1023, into 50 pF through 1 kohm: time from the code edge until the capacitor stays within 1 LSB of its final value; extracted core once drawn | at most 2 | 1.3102 | us | slow_cold | 0.53902 | 1.3102 | 0.6898 | met on the schematic |
-| buffer loop phase margin at codes 0, 512 and 1023, load 1 kohm and cload, in both modes | at least 50 | 65.294 | deg | slow_hot cload=50p mode=1 | 65.294 | 90.245 | 15.29 | met on the schematic |
-| fast mode, from vdd and vddd together, reference current excluded, at codes 0, 512 and 1023, from a transient | at most 400 | 359.93 | uA | typ | 351.16 | 359.93 | 40.07 | met on the schematic |
-| error of vcap from the ideal line (0.5 V plus code x 1.953 mV) at the code; whole macro with its logic, fast mode, 50 pF | at least -5, at most 5 | 1.6695 | LSB | typ code=0 | -1.5042 | 1.6695 | 3.33 | met on the schematic |
-| error of vcap from the ideal line at the code, reached from its bitwise complement by one edge at the pins in a transient; whole macro with its logic, fast mode, 50 pF | at least -5, at most 5 | 1.8485 | LSB | fast_cold code=1023 | -1.7674 | 1.8485 | 3.151 | met on the schematic |
-| phase margin of the compensation current source's loop (amplifier, sense device, replica foot), broken in place | at least 60 | 76.029 | deg | slow_hot | 76.029 | 81.909 | 16.03 | met on the schematic |
-| vcap at code 512 after a power-up from zero with vdd first and the references later, from a transient; start-up of the bias and of both loops | at least -1, at most 1 | 0.10342 | LSB | slow_hot | -0.02304 | 0.10342 | 0.8966 | met on the schematic |
+| global tap shift with the channel string connected and compensated, worst tap over all 64 positions; transistors | at most 0.25 | 0.027972 | LSB | fast_cold | 0.022598 | 0.027972 | 0.222 | met on the schematic |
+| static current out of either global tap into the channel string, as a share of the channel current, times R1/R2; worst over all 64 positions | at most 1.6 | 0.083376 | % | slow_cold | 0.070431 | 0.083376 | 1.517 | met on the schematic |
+| DNL at each of the 63 global carry codes at the buffer input, endpoint LSB, with mismatch; extracted core once drawn | at least -0.5, at most 0.5 | 0.094899 | LSB | slow_cold sample 14 | -0.087544 | 0.094899 | 0.4051 | met on the schematic |
+| worst INL over all codes at the buffer input, endpoint fit, 99th percentile of 200 model seeds; model parameters from this run's block simulations | at most 1 | 0.41871 | LSB | slow_cold sample 1 | 0.37374 | 0.41871 | 0.5813 | met on the schematic |
+| worst difference between the model's and the transistors' DNL over the 63 carry codes, same mismatch sample | at most 0.15 | 0.068388 | LSB | fast_cold sample 1 | 0.00191 | 0.068388 | 0.08161 | met on the schematic |
+| output noise density at the load capacitor, code 512, quiet mode, 100 kHz; load 1 kohm and cload | at most 60 | 42.572 | nV/rtHz | typ cload=50p | 34.089 | 42.572 | 17.43 | met on the schematic |
+| fast mode, code 0 to 1023, into 50 pF through 1 kohm: time from the code edge until the capacitor stays within 1 LSB of its final value; extracted core once drawn | at most 2 | 1.3115 | us | slow_cold | 0.53979 | 1.3115 | 0.6885 | met on the schematic |
+| buffer loop phase margin at codes 0, 512 and 1023, load 1 kohm and cload, in both modes | at least 50 | 65.304 | deg | slow_hot cload=50p mode=1 | 65.304 | 90.245 | 15.3 | met on the schematic |
+| fast mode, from vdd and vddd together, reference current excluded, at codes 0, 512 and 1023, from a transient | at most 400 | 359.78 | uA | typ | 352.33 | 359.78 | 40.22 | met on the schematic |
+| error of vcap from the ideal line (0.5 V plus code x 1.953 mV) at the code; whole macro with its logic, fast mode, 50 pF | at least -5, at most 5 | 1.6694 | LSB | typ code=0 | -1.5042 | 1.6694 | 3.331 | met on the schematic |
+| error of vcap from the ideal line at the code, reached from its bitwise complement by one edge at the pins in a transient; whole macro with its logic, fast mode, 50 pF | at least -5, at most 5 | 1.8442 | LSB | fast_cold code=0 | -1.7674 | 1.8442 | 3.156 | met on the schematic |
+| phase margin of the compensation current source's loop (amplifier, sense device, replica foot), broken in place | at least 60 | 74.505 | deg | slow_hot | 74.505 | 80.409 | 14.5 | met on the schematic |
+| vcap at code 512 after a power-up from zero with vdd first and the references later, from a transient; start-up of the bias and of both loops | at least -1, at most 1 | 0.10291 | LSB | slow_hot | -0.02304 | 0.10291 | 0.8971 | met on the schematic |
 | mismatches of velt_ctrl's self-checking bench in Icarus against its reference model, plus outputs that are unknown after reset | at most 0 | 0 | count | typ | 0 | 0 | 0 | met |
 | worst setup or hold slack of velt_ctrl after the kit's stock OpenROAD flow, slow Liberty corner, 5 % derate | at least 0 | 0.9536 | ns | typ | 0.9536 | 0.9536 | 0.9536 | met |
 | worst setup or hold slack of velt_ctrl after the kit's stock OpenROAD flow, fast Liberty corner, 5 % derate | at least 0 | 0.4328 | ns | typ | 0.4328 | 0.4328 | 0.4328 | met |
 | routing DRC violations plus unrouted nets of velt_ctrl after detailed routing | at most 0 | 0 | count | typ | 0 | 0 | 0 | met |
-| integrated output noise from 1 kHz to 1 MHz, code 512, quiet mode | at most 30 | 31.86 | uV | slow_hot | 24.858 | 31.86 | -1.86 | missed on the schematic (stretch) |
-| untrimmed buffer offset, output minus buffer input at code 512, fast mode; sigma over samples | at most 3 | 3.0302 | mV | typ, sigma of 30 samples | 3.0302 | 3.0302 | -0.0302 | missed on the schematic (stretch) |
+| integrated output noise from 1 kHz to 1 MHz, code 512, quiet mode | at most 30 | 31.864 | uV | slow_hot | 24.861 | 31.864 | -1.864 | missed on the schematic (stretch) |
+| untrimmed buffer offset, output minus buffer input at code 512, fast mode; sigma over samples | at most 3 | 3.1575 | mV | typ, sigma of 30 samples | 3.1575 | 3.1575 | -0.1575 | missed on the schematic (stretch) |
 | level-shifter outputs (b, bb, fast, fastb) not at the rail that the code and mode call for, once settled at the code and at its complement, with the mode line in both states; whole macro | at most 0 | 0 | count | typ code=0 | 0 | 0 | 0 | met on the schematic |
-| after a mode edge, settled, mid-step or after a full-scale hop, time until vcap stays within 1 LSB of its final value; case 0 to 2 fast to quiet settled at codes 0, 512, 1023, case 3 to 5 quiet to fast settled, case 6 and 7 mid-step; case 8 and 9 fast to quiet with a full-scale step up and down in the same latch event, case 10 and 11 fast to quiet 2.0 us after a full-scale step up and down in fast mode; one case a run through the latch, 50 pF through 1 kohm | at most 2 | 1.9478 | us | slow_hot case=9 | 0 | 1.9478 | 0.0522 | met on the schematic |
+| error of vcap from the ideal line at code 0, 2.5 us after rst_n falls with the code still on the pins (the latch clears to code 0 in fast mode); whole macro with its logic, 50 pF, read in each run of the function bench | at least -5, at most 5 | 1.8485 | LSB | fast_cold code=1023 | 1.4194 | 1.8485 | 3.151 | met on the schematic |
+| after a mode edge, settled, mid-step or after a full-scale hop, time until vcap stays within 1 LSB of its final value; case 0 to 2 fast to quiet settled at codes 0, 512, 1023, case 3 to 5 quiet to fast settled, case 6 and 7 mid-step; case 8 and 9 fast to quiet with a full-scale step up and down in the same latch event, case 10 and 11 fast to quiet 2.0 us after a full-scale step up and down in fast mode; one case a run through the latch, 50 pF through 1 kohm | at most 2 | 1.3117 | us | slow_cold case=9 | 0 | 1.3117 | 0.6883 | met on the schematic |
+| after a mode edge, every case of mode_change_settle: time until vcap stays within 1 LSB of its final value, at most 1.7 us, 0.3 us inside that row's 2 us | at most 1.7 | 1.3117 | us | slow_cold case=9 | 0 | 1.3117 | 0.3883 | met on the schematic |
+| largest distance of vcap from its final value (the final state's operating point) from 2 us after the mode edge to the record's end 4 us after it; cases 0 to 5 settled at codes 0, 512, 1023 in either direction, cases 10 and 11 fast to quiet 2.0 us after a full-scale hop; 50 pF through 1 kohm | at most 0.25 | 0.58479 | LSB | fast_cold case=0 | 3.1e-05 | 0.58479 | -0.3348 | missed on the schematic |
+| mode_change_settle's worst case (case 9, a full-scale step down with a fast-to-quiet edge in the same latch event) with mismatch: time until vcap stays within 1 LSB of its final value, every sample | at most 2 |  | us |  |  |  |  | not measured |
 | largest gate-source voltage of any MOS at codes 0 and 1023 in both modes; the rating of the thick-oxide devices | at most 3.3 | 3.6 | V | fast_cold | 3.6 | 3.6 | -0.3 | missed on the schematic (stretch) |
 | largest gate-drain voltage of any MOS at codes 0 and 1023 in both modes | at most 3.3 | 3.6 | V | fast_cold | 3.6 | 3.6 | -0.3 | missed on the schematic (stretch) |
-| worst difference between the model's and the transistors' endpoint INL over the 64 mid-segment codes 16p + 8, which the model's fit never sees, same mismatch sample | at most 0.15 | 0.000604 | LSB | slow_hot sample 2 | 0.000261 | 0.000604 | 0.1494 | met on the schematic |
+| worst difference between the model's and the transistors' endpoint INL over the 64 mid-segment codes 16p + 8, which the model's fit never sees, same mismatch sample | at most 0.15 | 0.000641 | LSB | slow_hot sample 1 | 0.000262 | 0.000641 | 0.1494 | met on the schematic |
 
-The core alone (`signoff/core.toml`), in the same run: DRC of the kit's KLayout deck 0 errors,
-LVS matched, area 10830 um^2; `make rules` found 0 LU.b and 0 wide-metal spacing violations.
+The drawn blocks alone (`signoff/core.toml`, `gstring.toml`, `dec6.toml`, `comp.toml`), in the
+same run: the kit's KLayout DRC deck 0 errors and LVS matched on each; areas core 10830,
+gstring 9169, dec6 21274 (placed twice) and comp 65911 um^2, 128548 um^2 drawn in all; `make
+rules` found 0 LU.b and 0 wide-metal spacing violations on each; the planted faults (the core's
+strap drawn two units long, gstring's unit drawn 0.2 % long) were caught by LVS and by
+gstring_tap_dnl.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Margin at the worst corner | Status |
 |---|---|---|---|---|---|---|---|---|
 | DNL of each of the 15 steps between the core's 16 channel taps at dac, endpoint LSB, codes 0..15 with .dc; ends fed from the global string's taps 32 and 33 through six on gates each, mirror gates from comp's diode devices; extracted core | at least -0.01, at most 0.01 | -9.3877e-05 | LSB | slow_cold | -9.3877e-05 | 9.1783e-05 | 0.009906 | met |
+| difference of each of the 64 unit steps of the global string from the mean step, in LSB (a unit is 16 LSB), .op on the string alone through the references' 100 ohm, nominal; extracted string | at least -0.01, at most 0.01 | 0.00014706 | LSB | slow_hot | -0.00011243 | 0.00014706 | 0.009853 | met |
+| worst on-resistance over the 64 inputs to out through six on gates, (V(in) - V(out)) / 1 uA drawn from out, every input at the test voltage, 0.5 to 2.5 V in 0.1 V steps, select lines at vdd or 0; .dc over codes 0..63; extracted dec6; 6.48 kohm at slow_hot, 1.9 V (signoff run signoff/dec6.toml) | at most 8 | 6.4751 | kohm | slow_hot | 1.0704 | 6.4751 | 1.525 | met |
+| current of a compout twin (its schematic as the load) fed comp's pg, pcg, ng and ncg, vh held at 2.5 V and vl at 0.5 V, against the replica current into comp's vrefh pin: the larger of the source's and the sink's error; .op, nominal; extracted comp | at most 1 | 0.26646 | % | fast_cold | 0.09421 | 0.26646 | 0.7335 | met |
 
 ### What is not met
 
+- mode_change_residue (project row, at most 0.25 LSB from 2 to 4 us after a mode edge, cases
+  settled before it): 0.585 LSB at fast_cold case 0, 14 of 32 values over the limit, all in the
+  fast-to-quiet cases (quiet-to-fast cases end within 0.002 LSB). After a fast-to-quiet edge the
+  quiet capacitor's plate joins g1 with a small charge error (the replica's g1 - vg and the hold
+  switch's channel charge), which the quiet loop removes in ~5 us. Three recorded attempts:
+  F43, F45, F46 in `doc/failures.md`. On `signoff/pending`.
+- mode_change_mismatch (project row, case 9 at slow_hot with 5 mismatch samples, at most 2 us):
+  samples 3 and 4 stay 1.95 and 1.29 LSB from their final value to the record's end; samples 1,
+  2 and 5 settle in 0.934, 0.934 and 0.914 us. With mismatch the buffer's offset differs between
+  fast and quiet mode, and vcap moves to the quiet offset at the quiet loop's speed (F52); the
+  offset trim's separate fast and quiet words are the planned remedy, and no attempt on the
+  buffer has been made for this row. On `signoff/pending`.
 - Stretch rows, which gate nothing: noise_integrated 31.86 uV at slow_hot (limit 30);
-  offset_sigma 3.030 mV at typ (limit 3); gate_stress and gate_drain_stress 3.6 V at fast_cold
+  offset_sigma 3.157 mV at typ (limit 3); gate_stress and gate_drain_stress 3.6 V at fast_cold
   (the 3.3 V rating). The datasheet lists the gate voltages at vdd 3.6 V as an exception.
-  offset_sigma was 2.590 mV before the first-stage boost was added; the same bench with the
-  boost's five devices placed at the end of the buffer's netlist, after every other device,
-  gives 2.590 mV again (`signoff sim signoff/velt.toml offset --corner
-  typ -j 8`, 2026-12-25; velt_path, core extracted, other blocks schematic), so the figure moved with the draws of its 30 samples (failure F42).
-  The netlist keeps the boost where it belongs, beside the reference.
-- At the specification's crossings (MOS ss at -40 C and ff at 85 C, both at 3.0 V; passives wcs
-  with MOS ff, and bcs with MOS ss), each block's shortest bench met its rows in 22 of 24 runs;
-  at ss, -40 C, 3.0 V with typical passives the power-up bench stopped in the transient
-  ("timestep too small") and the noise bench's operating point did not converge, both with no
-  figure (`doc/crossings.md`, made by `make crossings` on commit e4fdc88, 2026-12-25; failure
-  F13, four attempts at the noise bench's operating point, none yet at the power-up). These runs
-  are outside CI.
+  offset_sigma moves with the draws of its 30 samples as the netlist changes (2.590, 3.030 and now
+  3.157 mV; failure F42).
+- CROSSINGS_TEXT
 - The kit's KLayout DRC deck drops a wide-metal spacing violation where both lines are wide;
-  `scripts/rules.py` stands in and finds none on the core. This stands on `signoff/pending` as a
-  'tool:' row under core:drc, and signoff notes that nothing fails under it.
+  `scripts/rules.py` stands in and finds none on any drawn block. This stands on
+  `signoff/pending` as a 'tool:' row under core:drc, and signoff notes that nothing fails under
+  it.
 
 ## The buffer's two modes
 
@@ -178,10 +192,10 @@ bounding box), from the run named under Results.
 
 | block | drawing and matching | area, um^2 | row on the block alone (nominal) |
 |---|---|---|---|
-| core | cstring (16 R2 units, rppd 1 x 15.295 um, one orientation, end dummies, serpentine), dec4 (30 gates in one row), compout | AREA_core | core_tap_dnl: DNL of the 15 channel tap steps within 0.01 LSB |
-| gstring | 64 R1 units (rppd 4 x 15.16 um) side by side at 6 um in one orientation, a dummy at each end, serpentine; taps t1..t63 down Metal3 links to the bottom edge at the 6 um pitch | AREA_gstring | gstring_tap_dnl: every unit step within 0.01 LSB of the mean, through the references' 100 ohm |
-| dec6 | 126 gates in one row under the 64 inputs at gstring's 6 um pitch, in tree order, every input with the same wire; drawn once, placed twice (VL and VH trees) | AREA_dec6 | dec6_ron: worst on-resistance over the 64 inputs from 0.5 to 2.5 V at most 8 kohm |
-| comp | the replica's 1024 R2 units (cstring's unit and orientation) as 8 rows of 128 in a ring of dummies; the amplifier pair and its load each split in two, A B B A; the sense device beside its copy, each one 20 um finger like compout's sink (F48); the Miller capacitor and an 18-unit nulling resistor | AREA_comp | comp_copy_error: a compout twin's current against the replica's, at vh 2.5 V and vl 0.5 V, within 1 % |
+| core | cstring (16 R2 units, rppd 1 x 15.295 um, one orientation, end dummies, serpentine), dec4 (30 gates in one row), compout | 10830 | core_tap_dnl: DNL of the 15 channel tap steps within 0.01 LSB |
+| gstring | 64 R1 units (rppd 4 x 15.16 um) side by side at 6 um in one orientation, a dummy at each end, serpentine; taps t1..t63 down Metal3 links to the bottom edge at the 6 um pitch | 9169 | gstring_tap_dnl: every unit step within 0.01 LSB of the mean, through the references' 100 ohm |
+| dec6 | 126 gates in one row under the 64 inputs at gstring's 6 um pitch, in tree order, every input with the same wire; drawn once, placed twice (VL and VH trees) | 21274 (placed twice) | dec6_ron: worst on-resistance over the 64 inputs from 0.5 to 2.5 V at most 8 kohm |
+| comp | the replica's 1024 R2 units (cstring's unit and orientation) as 8 rows of 128 in a ring of dummies; the amplifier pair and its load each split in two, A B B A; the sense device beside its copy, each one 20 um finger like compout's sink (F48); the Miller capacitor and an 18-unit nulling resistor | 65911 | comp_copy_error: a compout twin's current against the replica's, at vh 2.5 V and vl 0.5 V, within 1 % |
 
 The rows run without mismatch, so that their figure comes from the geometry that the extraction
 reads back: a gstring unit drawn 0.2 % long (inside LVS's 1 % size tolerance) fails
@@ -257,7 +271,9 @@ Run the DAC (a code staircase on velt, latch and macro, at the typical corner, p
     make tran
 
 The committed `doc/staircase.png` and `doc/noise.png` are from `make tran` and `make noise` in a
-fresh clone of commit e4fdc88, 2026-12-25, with the core extracted.
+fresh clone of commit e4fdc88, 2026-12-25, with the core extracted: before gstring, dec6 and comp
+were drawn and before the buffer's fast-to-quiet sequence changed, so they show that design; the
+rows of the run above are the current figures.
 
 Pass the tests (pytest on the extractors and scripts, `make rules` on the four drawn blocks, the
 latch's netlist and the model, then `signoff run` on `signoff/core.toml`, `gstring.toml`,

@@ -725,5 +725,7 @@ below are those whose record survives, and each names where it was seen and in w
   by that difference at the quiet loop's speed (~5 us at slow_hot). Without mismatch the two
   offsets agree within 0.04 LSB at code 0 and 0.38 LSB at code 1023 (slow_hot).
 - Fix: the running check's offset window is 25 mV in the mode-change bench, so that every sample
-  gives a trace; the row stays on signoff/pending. The offset trim with separate fast and quiet
+  gives a trace: in the clean-clone CI run of 12d00de samples 1, 2 and 5 then settle in 0.934,
+  0.934 and 0.914 us, and samples 3 and 4 stay outside the band (residue 1.95 and 1.29 LSB). The
+  row stays on signoff/pending. The offset trim with separate fast and quiet
   words is what removes the difference; no attempt on the buffer has been made for this row.
