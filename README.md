@@ -145,7 +145,14 @@ gstring_tap_dnl.
   (the 3.3 V rating). The datasheet lists the gate voltages at vdd 3.6 V as an exception.
   offset_sigma moves with the draws of its 30 samples as the netlist changes (2.590, 3.030 and now
   3.157 mV; failure F42).
-- CROSSINGS_TEXT
+- At the specification's crossings (MOS ss at -40 C and ff at 85 C, both at 3.0 V; passives wcs
+  with MOS ff, and bcs with MOS ss), each block's shortest bench met its rows in 23 of 24 runs
+  (`doc/crossings.md`, made by `make crossings` on commit 12d00de, 2026-12-26, the four drawn
+  blocks extracted). The power-up bench at ss, -40 C, 3.0 V with typical passives, which stopped
+  at e4fdc88, now gives a figure (-0.019 LSB, met). The noise bench's operating point there still
+  does not converge after its start-up transient (dynamic gmin, true gmin and source stepping all
+  fail), so that run gives no figure: failure F13 records four attempts at it, and no further one
+  was made. These runs are outside CI.
 - The kit's KLayout DRC deck drops a wide-metal spacing violation where both lines are wide;
   `scripts/rules.py` stands in and finds none on any drawn block. This stands on
   `signoff/pending` as a 'tool:' row under core:drc, and signoff notes that nothing fails under

@@ -220,7 +220,8 @@ below are those whose record survives, and each names where it was seen and in w
   (4) on the bench's deck, the operating point taken straight after the start-up transient,
   without reset, so that it starts from the transient's end (it fell to zero bias).
 - Fix: none yet; the crossing is listed under "What is not met" in the README, with the
-  crossing runs of `make crossings` (still stopped at commit e4fdc88). The locked slow_cold
+  crossing runs of `make crossings` (still stopped at commit e4fdc88, and at commit 12d00de on
+  2026-12-26, where the power-up run at the same crossing gives -0.019 LSB). The locked slow_cold
   corner (the same MOS, temperature and supply with passives wcs) converges and meets the row.
 
 ## F14: velt_ctrl's first floorplan left no room for the stock power grid
