@@ -73,8 +73,8 @@ ROWS = {
 }
 
 # committed plots that the datasheet shows as they are, and the runs that made them
-NOISE_PNG_RUN = ("`make noise` (bench noisecurve, code 512, 50 pF, typ) in a fresh clone of "
-                 "commit e4fdc88, 2026-12-25, core extracted")
+NOISE_PNG_RUN = ("`make noise` (bench noisecurve, code 512, 50 pF, typ) on commit 9fcf27a (the "
+                 "circuits and benches of 12d00de), 2026-12-26, the four drawn blocks extracted")
 CORE_PNG_RUN = ("`make layout-png` on commit 12d00de, 2026-12-26, of the core as layout/core.py draws it "
                 "(its polygons unchanged since commit e3c08af)")
 

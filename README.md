@@ -210,6 +210,10 @@ gstring_tap_dnl at 0.031 LSB while LVS still matches, which is the planted layou
 `signoff/gstring.toml` (`tests/faults/gstring_unit_long.patch`); the core's planted fault, strap
 7 of the channel string drawn two units long, must fail its LVS.
 
+Magic's extraction gives each rppd body a node of its own that only capacitors join to the rest
+(1318 in comp); with them the whole-macro operating points at slow_cold failed on ngspice's
+Sparse solver, so the function, mode-change and step benches run on KLU (failure F51).
+
 comp's cell carries its loop open (ports foot and sense, the amplifier's sensing input), and
 velt_path ties the two, so that the compensation-loop bench opens the loop in the drawn block
 itself. The residue bench rebuilds the path from the core's schematic parts, so that ammeters sit
@@ -277,10 +281,9 @@ Run the DAC (a code staircase on velt, latch and macro, at the typical corner, p
 
     make tran
 
-The committed `doc/staircase.png` and `doc/noise.png` are from `make tran` and `make noise` in a
-fresh clone of commit e4fdc88, 2026-12-25, with the core extracted: before gstring, dec6 and comp
-were drawn and before the buffer's fast-to-quiet sequence changed, so they show that design; the
-rows of the run above are the current figures.
+The committed `doc/staircase.png` and `doc/noise.png` are from `make tran` and `make noise` on
+commit 9fcf27a (the circuits and benches of 12d00de), 2026-12-26, with the four drawn blocks
+extracted.
 
 Pass the tests (pytest on the extractors and scripts, `make rules` on the four drawn blocks, the
 latch's netlist and the model, then `signoff run` on `signoff/core.toml`, `gstring.toml`,

@@ -64,7 +64,7 @@ Every row of the sign-off run (run A) is listed below, with the view that its fi
 | Run | What it is | Where it is read |
 |---|---|---|
 | A | `signoff run signoff/velt.toml`, the clean-clone CI run of commit 12d00de, 2026-12-26 (bash .ci/run, signoff run signoff/velt.toml) | `build/signoff/velt` of the clone that ran it |
-| B | `make noise` (bench noisecurve, code 512, 50 pF, typ) in a fresh clone of commit e4fdc88, 2026-12-25, core extracted | `doc/noise.png` |
+| B | `make noise` (bench noisecurve, code 512, 50 pF, typ) on commit 9fcf27a (the circuits and benches of 12d00de), 2026-12-26, the four drawn blocks extracted | `doc/noise.png` |
 | C | `make layout-png` on commit 12d00de, 2026-12-26, of the core as layout/core.py draws it (its polygons unchanged since commit e3c08af) | `doc/core.png` |
 
 ### Locked rows (signoff/velt.limits.toml)
