@@ -349,7 +349,7 @@ record), and on a reading of the plan for the drawn global path and compensation
      - ``modechange``: row mode_change_target (every case at most 1.7 us), row
        mode_change_residue (at most 0.25 LSB from 2 to 4 us after the edge, cases settled before
        it; pending, attempts F43, F45, F46), row mode_change_mismatch (case 9 at slow_hot with 5
-       mismatch samples, at most 2 us); the 2 us row mode_change_settle stays: in the clean-clone CI run of 12d00de mode_change_settle and mode_change_target are met at every corner, worst 1.312 us (slow_cold case 9; 1.948 us at slow_hot before); mode_change_residue 0.585 LSB at fast_cold case 0 (missed); mode_change_mismatch samples 3 and 4 outside the band to the record's end (missed, F52; no attempt on the buffer for it)
+       mismatch samples, at most 2 us); the 2 us row mode_change_settle stays: in the clean-clone CI run of 12d00de mode_change_settle and mode_change_target are met at every corner, worst 1.312 us (slow_cold case 9; 1.948 us at slow_hot before); mode_change_residue 0.585 LSB at fast_cold case 0 (missed); mode_change_mismatch samples 3 and 4 outside the band to the record's end (missed; F52: mostly the same plate charge error, larger with mismatch)
    * - R18
      - At crossing x1 (ss, -40 C, 3.0 V, typical passives) the power-up run stopped with no
        recorded attempt, and the noise operating point failed after four attempts that blamed the

@@ -136,10 +136,10 @@ gstring_tap_dnl.
   F43, F45, F46 in `doc/failures.md`. On `signoff/pending`.
 - mode_change_mismatch (project row, case 9 at slow_hot with 5 mismatch samples, at most 2 us):
   samples 3 and 4 stay 1.95 and 1.29 LSB from their final value to the record's end; samples 1,
-  2 and 5 settle in 0.934, 0.934 and 0.914 us. With mismatch the buffer's offset differs between
-  fast and quiet mode, and vcap moves to the quiet offset at the quiet loop's speed (F52); the
-  offset trim's separate fast and quiet words are the planned remedy, and no attempt on the
-  buffer has been made for this row. On `signoff/pending`.
+  2 and 5 settle in 0.934, 0.934 and 0.914 us. Its larger part is the residue's cause, the
+  plate's charge error at the connection, which mismatch between the replica and the output
+  device makes larger, with up to ~0.5 LSB of offset that differs between the modes (F52); the
+  attempts at that charge error are F43, F45, F46. On `signoff/pending`.
 - Stretch rows, which gate nothing: noise_integrated 31.86 uV at slow_hot (limit 30);
   offset_sigma 3.157 mV at typ (limit 3); gate_stress and gate_drain_stress 3.6 V at fast_cold
   (the 3.3 V rating). The datasheet lists the gate voltages at vdd 3.6 V as an exception.

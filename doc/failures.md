@@ -714,19 +714,21 @@ below are those whose record survives, and each names where it was seen and in w
 
 ## F52: with mismatch, case 9 at slow_hot does not settle within 1 LSB
 
-- What failed: row mode_change_mismatch, case 9 at slow_hot with 5 mismatch samples: samples 3
-  and 4 were still outside 1 LSB of their final value at the record's end (residue 1.95 and
-  1.29 LSB), samples 2 settled in 0.93 us, and samples 1 and 5 gave no trace, since the bench's
-  running check then held the buffer's offset to 5 mV (6.2 mV at code 1023 in sample 1)
-  (`signoff sim signoff/velt.toml modechange --corner typ,slow_hot,fast_cold`, 2026-12-26). The
-  same case at typ and fast_cold left 1 of 5 samples each outside the band.
-- Cause: the final value is the quiet mode's operating point. With mismatch the buffer's offset
-  differs between the modes, since the folded cascode's current error is referred to the input
-  by gm/ID ~9 in fast mode and 22 to 30 in quiet mode, so after a fast-to-quiet edge vcap moves
-  by that difference at the quiet loop's speed (~5 us at slow_hot). Without mismatch the two
-  offsets agree within 0.04 LSB at code 0 and 0.38 LSB at code 1023 (slow_hot).
-- Fix: the running check's offset window is 25 mV in the mode-change bench, so that every sample
-  gives a trace: in the clean-clone CI run of 12d00de samples 1, 2 and 5 then settle in 0.934,
-  0.934 and 0.914 us, and samples 3 and 4 stay outside the band (residue 1.95 and 1.29 LSB). The
-  row stays on signoff/pending. The offset trim with separate fast and quiet
-  words is what removes the difference; no attempt on the buffer has been made for this row.
+- What failed: row mode_change_mismatch, case 9 at slow_hot with 5 mismatch samples: in the
+  clean-clone CI run of 12d00de samples 3 and 4 were still outside 1 LSB of their final value at
+  the record's end (residue 1.95 and 1.29 LSB); samples 1, 2 and 5 settled in 0.934, 0.934 and
+  0.914 us. In an earlier run the bench's running check, which then held the buffer's offset to
+  5 mV, gave no trace for samples 1 and 5 (6.2 mV at code 1023 in sample 1).
+- Cause: case 0 at slow_hot with the same 5 samples (`signoff sim signoff/velt.toml modechange
+  --corner slow_hot --at case=0 --samples 5`, 2026-12-26) starts -0.38 to +0.52 LSB from its
+  final value (the buffer's offset in fast mode against quiet mode: with mismatch the folded
+  cascode's current error is referred to the input by gm/ID ~9 in fast mode and 22 to 30 in
+  quiet mode), yet ends its record up to +1.01 LSB from it (sample 3), further than it started.
+  So the larger part is the plate's charge error at the connection, the cause of
+  mode_change_residue's miss (F45), which mismatch between the replica MR and the output device
+  makes larger (their areas give ~1 mV sigma of g1 - vg), left to the quiet loop (~5 us at
+  slow_hot); the mode-dependent offset adds up to ~0.5 LSB.
+- Fix: the running check's offset window is 25 mV in the mode-change bench, so that every
+  sample gives a trace. The attempts at the plate's charge error are F43, F45 and F46; the
+  offset trim's separate fast and quiet words would take the mode-dependent part. The row stays
+  on signoff/pending.
