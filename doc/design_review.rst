@@ -355,8 +355,8 @@ record), and on a reading of the plan for the drawn global path and compensation
        recorded attempt, and the noise operating point failed after four attempts that blamed the
        solver.
      - moderate
-     - The power-up run at x1 now gives a figure (the buffer's changed fast-to-quiet sequence and the drawn blocks are in that run); the noise operating point at x1 has no new attempt beyond the four of F13.
-     - ``make crossings``, ``doc/crossings.md`` (commit 12d00de, 2026-12-26): 23 of 24 runs met; power-up at x1 -0.019 LSB (met); noise at x1 stopped, no figure (open)
+     - The power-up run at x1 now gives a figure (the buffer's changed fast-to-quiet sequence and the drawn blocks are in that run). For the noise run, F13 records two more attempts and the cause: the operating point from ngspice's zero initial guess does not reach the live state at x1; with the start-up transient's end state as nodesets a hand run converges and gives 37.638 nV/rtHz (met). The bench does not take those nodesets yet.
+     - ``make crossings``, ``doc/crossings.md`` (commit 12d00de, 2026-12-26): 23 of 24 runs met; power-up at x1 -0.019 LSB (met); noise at x1 stopped in that run, 37.638 nV/rtHz in the hand run of F13 with nodesets
    * - R19
      - Supply current rose from 317.6 to 359.9 uA at typ, 45 uA of it the idle plate holder; no
        block may add idle current until the class-AB output (section (d) of the plan).

@@ -151,8 +151,11 @@ gstring_tap_dnl.
   blocks extracted). The power-up bench at ss, -40 C, 3.0 V with typical passives, which stopped
   at e4fdc88, now gives a figure (-0.019 LSB, met). The noise bench's operating point there still
   does not converge after its start-up transient (dynamic gmin, true gmin and source stepping all
-  fail), so that run gives no figure: failure F13 records four attempts at it, and no further one
-  was made. These runs are outside CI.
+  fail), so that run gives no figure. A hand run of that deck with the start-up transient's end
+  state as nodesets converges to the live state and gives 37.638 nV/rtHz at 100 kHz (met) and
+  25.637 uV integrated: the operating point from ngspice's zero initial guess is the cause, and
+  the bench does not take those nodesets yet (failure F13, attempts 5 and 6). These runs are
+  outside CI.
 - The kit's KLayout DRC deck drops a wide-metal spacing violation where both lines are wide;
   `scripts/rules.py` stands in and finds none on any drawn block. This stands on
   `signoff/pending` as a 'tool:' row under core:drc, and signoff notes that nothing fails under

@@ -219,10 +219,24 @@ below are those whose record survives, and each names where it was seen and in w
   was still running after 9 minutes, when it was stopped); (3) `.option gmin=1e-10 itl1=500`;
   (4) on the bench's deck, the operating point taken straight after the start-up transient,
   without reset, so that it starts from the transient's end (it fell to zero bias).
-- Fix: none yet; the crossing is listed under "What is not met" in the README, with the
-  crossing runs of `make crossings` (still stopped at commit e4fdc88, and at commit 12d00de on
-  2026-12-26, where the power-up run at the same crossing gives -0.019 LSB). The locked slow_cold
-  corner (the same MOS, temperature and supply with passives wcs) converges and meets the row.
+- Attempts on 2026-12-26, at commit 12d00de (four drawn blocks extracted): (5) the pivot bounds
+  of F51 in the options: `make crossings` still stops there, after dynamic gmin, true gmin and
+  source stepping; (6) a hand run of the x1 run folder's deck in two parts: its start-up
+  transient (`tran 50n 25u uic`) followed by ngspice's `wrnodev`, which writes every node's
+  voltage at the transient's end (4235 nodes), then the same netlist with those voltages as
+  `.nodeset` lines and `op` and `noise` in place of the start-up: the operating point converges
+  by dynamic gmin stepping to the live state (master 2.30952 uA, the transient's; foot -0.049 %
+  from vrefl; out - dac 0.017 mV) and the noise bench's analyses give 37.638 nV/rtHz at 100 kHz
+  and 25.637 uV from 1 kHz to 1 MHz (row 60 nV/rtHz; stretch row 30 uV).
+- Cause: an operating point from ngspice's zero initial guess does not reach the live state at
+  x1, though the circuit has it and the start-up transient reaches it; with the transient's end
+  state as the initial guess it converges.
+- Fix: not in the bench yet. benches/noise.sp can write the start-up transient's node voltages
+  with `wrnodev` and take them as nodesets for its operating point; that change waits for a
+  sign-off run of its own. The crossing is listed under "What is not met" in the README, with
+  the crossing runs of `make crossings` (still stopped at commit e4fdc88, and at commit 12d00de,
+  where the power-up run at the same crossing gives -0.019 LSB). The locked slow_cold corner
+  (the same MOS, temperature and supply with passives wcs) converges and meets the row.
 
 ## F14: velt_ctrl's first floorplan left no room for the stock power grid
 
