@@ -1,6 +1,6 @@
-"""The few drawing helpers that velt's block scripts share (core.py, gstring.py, dec6.py, comp.py).
+"""The few drawing functions that velt's block scripts share (core.py, gstring.py, dec6.py, comp.py).
 
-start(LIB, TOP, OUT) opens a gdstk library with one top cell; the helpers then draw into that
+start(LIB, TOP, OUT) opens a gdstk library with one top cell; these functions then draw into that
 cell. The kit's PCells come from layout/pcell.py under the kit's KLayout Python, one PCell a
 process, cached beside the output. Units are um. Metal1 joins device terminals, Metal2 runs
 horizontal tracks, Metal3 runs vertical links.

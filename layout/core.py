@@ -4,7 +4,7 @@ python3 layout/core.py [OUT.gds]  (default build/layout/core.gds)
 
 The kit's PCells (nmosHV, pmosHV, rppd, ptap1, ntap1) come from layout/pcell.py under the
 kit's KLayout Python, one PCell a process; gdstk places them and draws the gate contacts, the
-wires and the labels with the helpers of layout/common.py. Units are um.
+wires and the labels with the drawing functions of layout/common.py. Units are um.
 """
 import sys
 

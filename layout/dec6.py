@@ -5,7 +5,7 @@ python3 layout/dec6.py [OUT.gds]  (default build/layout/dec6.gds)
 One row of gates, NMOS below and PMOS in one N-well above, as dec4 in layout/core.py. The 64
 inputs leave the top edge at the global string's tap pitch of 6.0 um, in0..in63 left to right;
 out leaves the bottom edge toward the core. The kit's PCells come from layout/pcell.py, one
-PCell a process; gdstk draws the rest with the helpers of layout/common.py. Units are um.
+PCell a process; gdstk draws the rest with the drawing functions of layout/common.py. Units are um.
 """
 import sys
 

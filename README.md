@@ -172,8 +172,8 @@ stays on out, and the gate plate sits on a replica of the output device's gate w
 clamp that sources and sinks a hop's plate current. The replica's current follows out (MVT, an
 NMOS follower of out over 520 kohm), so that its gate moves with g1's settled value over the
 output range: g1 - vg stays within -0.5 to +2.7 mV at every corner and code, where a fixed
-replica current left +5.2 to -3.5 mV at slow_hot (fast-mode .dc of the buffer alone, 0.5 to
-2.5 V; F43).
+replica current left +5.2 to -3.5 mV at slow_hot (a hand .dc of spice/buffer.spice with the bias
+block, fast mode, input 0.5 to 2.5 V, schematic, the four corners' models, 2026-12-26; F43).
 
 A fast-to-quiet edge sets a latch once fast has been low for ~0.15 us and the output has
 stopped slewing (a detector on the output device's current and on the boost, held 0.3 us past
@@ -188,7 +188,7 @@ F18 to F33, F41 and F43 to F46 record how the sequence got here.
 ## The drawn blocks
 
 Four blocks are drawn, each by a short script of its own (`layout/NAME.py`, sharing the few
-helpers of `layout/common.py`), each signed off alone by `signoff/NAME.toml` (kind analog: the
+drawing functions of `layout/common.py`), each signed off alone by `signoff/NAME.toml` (kind analog: the
 kit's KLayout DRC deck, LVS by Magic and netgen against its schematic, the capacitance
 extraction, and one row on the block alone), and each simulated from its extraction
 (capacitance only) in every bench of velt that holds it. The scripts place the kit's PCells
@@ -209,8 +209,9 @@ bounding box), from the run named under Results.
 
 The rows run without mismatch, so that their figure comes from the geometry that the extraction
 reads back: a gstring unit drawn 0.2 % long (inside LVS's 1 % size tolerance) fails
-gstring_tap_dnl at 0.031 LSB while LVS still matches, which is the planted layout fault of
-`signoff/gstring.toml` (`tests/faults/gstring_unit_long.patch`); the core's planted fault, strap
+gstring_tap_dnl at 0.031 LSB (slow_hot) while LVS still matches (`signoff run
+signoff/gstring.toml`, 2026-12-26, extracted; caught again in the CI run above), which is the
+planted layout fault of `signoff/gstring.toml` (`tests/faults/gstring_unit_long.patch`); the core's planted fault, strap
 7 of the channel string drawn two units long, must fail its LVS.
 
 Magic's extraction gives each rppd body a node of its own that only capacitors join to the rest
@@ -330,7 +331,7 @@ Other targets:
 | `model/` | the Verilog-A model and its generator, the block-run decks, the fit and the inl and modelmatch benches |
 | `rtl/`, `tb/`, `flow/` | velt_ctrl in SystemVerilog, its self-checking bench, its flow configuration and script |
 | `scripts/` | sizing tables, the DNL/INL, settling and device-stress extractors, the latch's bench and netlist converter, plots, the datasheet |
-| `layout/` | `core.py`, `gstring.py`, `dec6.py`, `comp.py`, the scripts that draw the blocks; `common.py` (their shared helpers); `pcell.py` (one kit PCell); `plot.py` |
+| `layout/` | `core.py`, `gstring.py`, `dec6.py`, `comp.py`, the scripts that draw the blocks; `common.py` (the drawing functions they share); `pcell.py` (one kit PCell); `plot.py` |
 | `tests/` | pytest cases of the extractors and scripts (`tests/cases/` holds their inputs); `tests/faults/` the planted faults' patches |
 | `signoff/` | `velt.toml` (cells, benches, project rows, faults), the locked `velt.limits.toml`, `core.toml`, `gstring.toml`, `dec6.toml`, `comp.toml` (each drawn block alone), `pending` |
 | `tables/` | sizing tables, written by `scripts/tables.py` |
