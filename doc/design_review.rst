@@ -563,3 +563,9 @@ CI run named in the README.
      - Open: the plate stays on g1 in the kept buffer, which no word moves; it matters again
        with a plate on br or cq.
      - The trim's own issue
+   * - U1
+     - Documents claimed a fast hop after any fast period and quiet-mode supply rejection, and
+       omitted when vcap is valid after power-up.
+     - moderate
+     - Each condition stated in datasheet, README and comments.
+     - No bench; documents only

@@ -65,7 +65,7 @@ ROWS = {
     "noise_integrated": ("Integrated output noise, 1 kHz to 1 MHz, quiet mode", PATH),
     "offset_sigma": ("Untrimmed buffer offset, sigma over samples", PATH),
     "shifter_levels": ("Level-shifter outputs at a wrong rail", MACRO),
-    "mode_change_settle": ("Settling after a mode edge", MACRO),
+    "mode_change_settle": ("Settling after a mode edge, from the start mode's operating point", MACRO),
     "mode_change_target": ("Settling after a mode edge, within 1.7 us", MACRO),
     "mode_change_residue": ("Distance from the final value 2 to 4 us after a mode edge", MACRO),
     "mode_change_mismatch": ("Settling after a mode edge, worst case, with mismatch", MACRO),
@@ -88,6 +88,18 @@ ROWS = {
     "comp_residue_typ": ("Compensation residue, typical corner", RESIDUE),
     "psrr_fast_10k_typ": ("Supply rejection, vdd to vcap, fast mode, 10 kHz, typical corner", PATH),
 }
+
+# the condition of the row mode_change_settle, under the project's rows
+MODE_EDGE_NOTE = (
+    "Every case of mode_change_settle (and of mode_change_target and mode_change_mismatch, which take "
+    "its cases) starts from its start mode's operating point, so each fast-to-quiet case starts as if "
+    "fast mode had always been on. A hop written together with the fast-to-quiet edge finishes at the fast "
+    "speed only when fast mode has been on for longer than the buffer's slew detector takes to arm: fw, "
+    "which follows fast through 400 kohm and 8 pF, must first cross its inverter's threshold. After a "
+    "shorter fast period, including one that a reset starts (rst_n clears the latch to fast mode), the "
+    "quiet capacitor connects while the output still slews, and such a hop finishes at the quiet loop's "
+    "speed, a large one outside mode_change_settle's 2 us. Write the hop in fast mode, and select quiet mode once it "
+    "has settled.")
 
 # committed plots that the datasheet shows as they are, and the runs that made them
 NOISE_PNG_RUN = ("`make noise` (bench noisecurve, code 512, 50 pF, typ) on commit 9fcf27a (the "
@@ -706,6 +718,38 @@ def status_text(cells, spec):
     return f"{word} (stretch, gates nothing)" if spec.get("stretch") else word
 
 
+def quiet_rejection_clause(chosen, cells):
+    """The clause that names the quiet-mode rejection rows missed in the run, if any."""
+    quiet = [spec for spec in chosen if spec["name"].startswith("psrr_quiet_")]
+    missed = [spec["name"] for spec in quiet if status_text(cells.get(spec["name"]), spec).startswith("missed")]
+    if not missed:
+        return ""
+    if len(missed) == len(quiet):
+        return ", and the quiet-mode rejection rows are missed"
+    return ", and the quiet-mode rejection rows " + ", ".join(missed) + " are missed"
+
+
+# what the power-up sentence states of the power-up bench, as the deck writes it
+POWERUP_DECK = ("tsupply={1u + 19u*order}", "treference={15u - 14u*order}", "{tsupply + 10u}",
+                "{treference + 5u}", "find v(vcap) at=58u")
+
+
+def powerup_start_text(deck):
+    """When vcap follows the code after a power-up, with the times of the row powerup_state's
+    run; fails if the deck no longer has them."""
+    try:
+        text = deck.read_text()
+    except OSError as error:
+        raise DatasheetError(f"{deck}: {error.strerror}")
+    absent = [line for line in POWERUP_DECK if line not in text]
+    if absent:
+        raise DatasheetError(f"{deck} lacks {', '.join(absent)}: the power-up sentence's times are not the bench's")
+    return ("vcap follows the code only once the start-up has ended: the row powerup_state reads it 58 us "
+            "into its run, with vdd and vddd ramped from 1 to 11 us and the references from 15 to 20 us. "
+            "Until then vcap is not defined, and after a fast supply ramp it is far from code 0 even while "
+            "rst_n is held low.")
+
+
 def relative(target, out):
     return os.path.relpath(target, out)
 
@@ -919,9 +963,11 @@ def document(args, run, run_text, core, rows, cells, corner_list, typ, sections)
 
     body += ["", "## Absolute maximum conditions", ""]
     peaks = sections["powerup"]
+    start = " " + powerup_start_text(ROOT / "benches" / "powerup.sp")
     if peaks is None:
         body.append("Power vdd first, and keep vrefh and vrefl at most vdd + 0.3 V while vdd ramps. "
-                    "The power-up bench is not in this run, so its peak reference currents are not given.")
+                    "The power-up bench is not in this run, so its peak reference currents are not given."
+                    + start)
     else:
         up_corner = max(peaks, key=lambda c: peaks[c][0])
         refs_corner = max(peaks, key=lambda c: peaks[c][1])
@@ -932,7 +978,7 @@ def document(args, run, run_text, core, rows, cells, corner_list, typ, sections)
             f"bench (whole macro, {core}) ramps the supplies in both orders and prints the peak current "
             f"into the reference pins. With the references first it reaches {short(peaks[refs_corner][1])} mA "
             f"({refs_corner}), against at most {short(peaks[up_corner][0])} mA ({up_corner}) with vdd first "
-            f"({run_a}).")
+            f"({run_a})." + start)
         body.append("")
         body.append(table(["Corner", "Peak reference current, vdd first (mA)", "Peak reference current, references first (mA)"],
                           [[c, short(peaks[c][0]), short(peaks[c][1])] for c in corners if c in peaks]))
@@ -983,6 +1029,8 @@ def document(args, run, run_text, core, rows, cells, corner_list, typ, sections)
                 row["where"] if present else "", row["margin"] if present else "",
                 status, ROWS[spec["name"]][1].format(core=core), "A"])
         body.append(table(["Row", "Limit", "Worst", "Where", "Margin", "Status", "View", "Run"], lines))
+        if any(spec["name"] == "mode_change_settle" for spec in chosen):
+            body += ["", MODE_EDGE_NOTE]
 
     body += ["", "## Offset and gain error", ""]
     offsets = sections["transfer"]
@@ -1010,8 +1058,9 @@ def document(args, run, run_text, core, rows, cells, corner_list, typ, sections)
     chosen = [spec for spec in rows if spec["name"].startswith("psrr_") or spec["name"] in
               ("noise_100k", "noise_ends", "noise_integrated", "noise_integrated_ends")]
     body.append(
-        "The buffer's capacitors reach its high-impedance node through a common-gate device whose source "
-        "is referenced to vss, so a ripple on vdd stays off vcap in both modes. The rows below give the "
+        "In fast mode a ripple on vdd is rejected as the rows below give. In quiet mode the 50 pF Miller "
+        "capacitor joins g1, the output device's gate, to out, so above the quiet loop's bandwidth a ripple "
+        f"on vdd reaches vcap almost whole{quiet_rejection_clause(chosen, cells)}. The rows below give the "
         "rejection from vdd to vcap at code 512, with the code and mode lines following vdd as the level "
         "shifters' outputs do, and the quiet-mode noise at codes 0, 512 and 1023; each worst figure is "
         f"over every corner and both loads ({run_a}).")

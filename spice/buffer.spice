@@ -131,8 +131,11 @@ XMBST out yn vss vss sg13_hv_nmos w=96u l=1u ng=8 as=36.48p ad=36.48p ps=192.76u
 
 * connection of the quiet capacitor
 * A fast-to-quiet edge drops the fast current and then connects the capacitor only once the
-* output is not slewing, so that a hop in the same latch event finishes at the fast speed: a
-* set-reset latch (cl), reset by fast at once, set when fast has been low for ~0.15 us (fd0; covers the code path's delay to g1) and the slew
+* output is not slewing, so that a hop in the same latch event finishes at the fast speed once
+* fw has armed the detector (fast high long enough for fw to cross the threshold of MWI1 and
+* MWI2; after a shorter fast period, a reset's included, the capacitor connects mid-slew and the
+* hop finishes at the quiet loop's speed): a set-reset latch (cl), reset by fast at once, set
+* when fast has been low for ~0.15 us (fd0; covers the code path's delay to g1) and the slew
 * detector yb is low. yb rises while the output device carries over twice its 150 uA (MSNS3
 * against MYS) or the falling-slew boost is on (MDP1).
 XRD1 fast fd1 vss rppd w=1u l=190u $ two 50 kohm units: 100 kohm

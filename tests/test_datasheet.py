@@ -488,3 +488,32 @@ def test_garbled_psrr_curve_fails(tmp_path, capsys):
     (run / "spec" / "psrr" / "typ" / "psrr_1_10p.dat").write_text("not a curve\n")
     status, _ = generate(tmp_path, run)
     assert status != 0
+
+
+def test_powerup_paragraph_says_when_vcap_follows_the_code(tmp_path):
+    status, out = generate(tmp_path, make_run(tmp_path, inl=True))
+    assert status == 0
+    text = (out / "datasheet.md").read_text()
+    assert "the row powerup_state reads it 58 us into its run" in text
+    assert "even while rst_n is held low" in text
+
+
+def test_powerup_sentence_fails_on_a_deck_with_other_times(tmp_path):
+    deck = tmp_path / "powerup.sp"
+    text = (datasheet.ROOT / "benches" / "powerup.sp").read_text()
+    assert datasheet.powerup_start_text(datasheet.ROOT / "benches" / "powerup.sp").startswith("vcap follows")
+    deck.write_text(text.replace("at=58u", "at=38u"))
+    with pytest.raises(datasheet.DatasheetError, match="at=58u"):
+        datasheet.powerup_start_text(deck)
+
+
+QUIET = [{"name": f"psrr_quiet_{f}", "min": 20, "unit": "dB"} for f in ("1k", "100k")]
+
+
+@pytest.mark.parametrize("statuses, clause", [
+    (("missed", "missed"), ", and the quiet-mode rejection rows are missed"),
+    (("met", "missed"), ", and the quiet-mode rejection rows psrr_quiet_100k are missed"),
+    (("met", "met"), "")])
+def test_quiet_rejection_clause_names_the_missed_rows(statuses, clause):
+    cells = {spec["name"]: {"worst": "1", "status": status} for spec, status in zip(QUIET, statuses)}
+    assert datasheet.quiet_rejection_clause(QUIET + [{"name": "noise_100k"}], cells) == clause

@@ -232,9 +232,14 @@ block, fast mode, input 0.5 to 2.5 V, schematic, the four corners' models, 2026-
 
 A fast-to-quiet edge sets a latch once fast has been low for ~0.15 us and the output has
 stopped slewing (a detector on the output device's current and on the boost, held 0.3 us past
-its last trip and armed only within ~2.4 us of the edge). The latch first drops the first-stage
-current to its quiet value (~0.5 us) while the loop still runs on the 3.5 pF capacitor alone,
-which removes the drop's charge in well under 1 us, and only then connects the 50 pF capacitor;
+its last trip and armed only within ~2.4 us of the edge, and only once fast mode has been on
+long enough for fw, which follows fast through 400 kohm and 8 pF, to cross its inverter's
+threshold). After a shorter fast period, one that a reset starts included, the latch sets while
+a hop written with the edge still slews, and the hop finishes at the quiet loop's speed, a large
+one outside mode_change_settle's 2 us, whose cases all start from their start mode's operating
+point: write the hop in fast mode and select quiet mode once it has settled. Once set, the
+latch first drops the first-stage current to its quiet value (~0.5 us) while the loop still
+runs on the 3.5 pF capacitor alone, which removes the drop's charge in well under 1 us, and only then connects the 50 pF capacitor;
 quiet-to-fast acts at once. What the connection leaves, the plate's charge error (g1 - vg and
 the hold switch's channel charge), is removed by the quiet loop (~5 us at slow_hot): that is the
 row mode_change_residue's miss, with three recorded attempts (F43, F45, F46). The design failures
@@ -311,8 +316,10 @@ drew it.
 velt_ctrl (`rtl/velt_ctrl.sv`) latches d9..d0 and mode on the 1.2 V side, ahead of the eleven
 level shifters: it is transparent while ld is high, holds while ld is low, and rst_n low clears
 it to code 0 in fast mode whatever ld does, so that the reset state is reached at the fast
-step's speed; the next write selects the mode. `velt` (`spice/velt.spice`) is velt_ctrl's
-synthesised netlist on the kit's standard cells at vddd, joined with velt_analog. `make
+step's speed; the next write selects the mode. A write in quiet mode soon after rst_n rises
+finishes at the quiet loop's speed, since the buffer's slew detector arms only after fast mode
+has been on for a while (section "The buffer's two modes"). `velt` (`spice/velt.spice`) is
+velt_ctrl's synthesised netlist on the kit's standard cells at vddd, joined with velt_analog. `make
 ctrl-netlist` synthesises it with the flow's own synthesis step and writes
 `build/ctrl/velt_ctrl.spice` (eleven sg13g2_dlhrq_1 latches with the kit's cell subcircuits,
 `scripts/ctrl_netlist.py`). The function, transfer, step, supply-current and staircase benches

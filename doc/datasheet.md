@@ -46,7 +46,7 @@ The rows below were measured at these corners:
 
 ## Absolute maximum conditions
 
-Power vdd first, and keep vrefh and vrefl at most vdd + 0.3 V while vdd ramps. References that come up before vdd forward-bias the junctions of the decoders' PMOS transmission gates, and the reference sources then drive current into vdd, which the macro cannot limit. The power-up bench (whole macro, core, gstring, dec6 and comp extracted) ramps the supplies in both orders and prints the peak current into the reference pins. With the references first it reaches 6.2963 mA (slow_hot), against at most 0.18522 mA (slow_cold) with vdd first (run A).
+Power vdd first, and keep vrefh and vrefl at most vdd + 0.3 V while vdd ramps. References that come up before vdd forward-bias the junctions of the decoders' PMOS transmission gates, and the reference sources then drive current into vdd, which the macro cannot limit. The power-up bench (whole macro, core, gstring, dec6 and comp extracted) ramps the supplies in both orders and prints the peak current into the reference pins. With the references first it reaches 6.2963 mA (slow_hot), against at most 0.18522 mA (slow_cold) with vdd first (run A). vcap follows the code only once the start-up has ended: the row powerup_state reads it 58 us into its run, with vdd and vddd ramped from 1 to 11 us and the references from 15 to 20 us. Until then vcap is not defined, and after a fast supply ramp it is far from code 0 even while rst_n is held low.
 
 | Corner | Peak reference current, vdd first (mA) | Peak reference current, references first (mA) |
 |---|---|---|
@@ -97,7 +97,7 @@ Every row of the sign-off run (run A) is listed below, with the view that its fi
 | noise_target: Output noise density at 100 kHz, quiet mode, within 45 nV/rtHz | at most 45 nV/rtHz | 42.572 nV/rtHz | typ cload=50p | 2.428 | met | velt_path on transistors, core, gstring, dec6 and comp extracted, other blocks schematic | A |
 | shifter_levels: Level-shifter outputs at a wrong rail | at most 0 count | 0 count | typ code=0 | 0 | met | velt: velt_ctrl synthesised on the kit's standard cells, velt_analog on transistors, core, gstring, dec6 and comp extracted, other blocks schematic | A |
 | reset_error: Output 2.5 us after a reset, against code 0 | at least -5, at most 5 LSB | 1.8485 LSB | fast_cold code=1023 | 3.151 | met | velt: velt_ctrl synthesised on the kit's standard cells, velt_analog on transistors, core, gstring, dec6 and comp extracted, other blocks schematic | A |
-| mode_change_settle: Settling after a mode edge | at most 2 us | 1.3117 us | slow_cold case=9 | 0.6883 | met | velt: velt_ctrl synthesised on the kit's standard cells, velt_analog on transistors, core, gstring, dec6 and comp extracted, other blocks schematic | A |
+| mode_change_settle: Settling after a mode edge, from the start mode's operating point | at most 2 us | 1.3117 us | slow_cold case=9 | 0.6883 | met | velt: velt_ctrl synthesised on the kit's standard cells, velt_analog on transistors, core, gstring, dec6 and comp extracted, other blocks schematic | A |
 | mode_change_target: Settling after a mode edge, within 1.7 us | at most 1.7 us | 1.3117 us | slow_cold case=9 | 0.3883 | met | velt: velt_ctrl synthesised on the kit's standard cells, velt_analog on transistors, core, gstring, dec6 and comp extracted, other blocks schematic | A |
 | mode_change_residue: Distance from the final value 2 to 4 us after a mode edge | at most 0.25 LSB | 0.58479 LSB | fast_cold case=0 | -0.3348 | missed | velt: velt_ctrl synthesised on the kit's standard cells, velt_analog on transistors, core, gstring, dec6 and comp extracted, other blocks schematic | A |
 | mode_change_mismatch: Settling after a mode edge, worst case, with mismatch | at most 2 us | 1.3684 us | slow_cold case=9 sample=1 |  | missed: no figure at 2 of 10 runs (slow_hot case=9 sample 3); worst of the others given | velt: velt_ctrl synthesised on the kit's standard cells, velt_analog on transistors, core, gstring, dec6 and comp extracted, other blocks schematic | A |
@@ -115,6 +115,8 @@ Every row of the sign-off run (run A) is listed below, with the view that its fi
 | model_midcode_typ: INL at the 64 mid-segment codes, model against transistors, typical corner | at most 0.15 LSB | 0.000263 LSB | typ sample 2 | 0.1497 | met | model against velt_path on transistors, core, gstring, dec6 and comp extracted | A |
 | comp_residue_typ: Compensation residue, typical corner | at most 1.6 % | 0.070432 % | typ | 1.53 | met | schematic, velt_path rebuilt from its blocks (the core's parts included) with ammeters | A |
 | psrr_fast_10k_typ: Supply rejection, vdd to vcap, fast mode, 10 kHz, typical corner | at least 40 dB | 45.135 dB | typ | 5.135 | met | velt_path on transistors, core, gstring, dec6 and comp extracted, other blocks schematic | A |
+
+Every case of mode_change_settle (and of mode_change_target and mode_change_mismatch, which take its cases) starts from its start mode's operating point, so each fast-to-quiet case starts as if fast mode had always been on. A hop written together with the fast-to-quiet edge finishes at the fast speed only when fast mode has been on for longer than the buffer's slew detector takes to arm: fw, which follows fast through 400 kohm and 8 pF, must first cross its inverter's threshold. After a shorter fast period, including one that a reset starts (rst_n clears the latch to fast mode), the quiet capacitor connects while the output still slews, and such a hop finishes at the quiet loop's speed, a large one outside mode_change_settle's 2 us. Write the hop in fast mode, and select quiet mode once it has settled.
 
 ### Stretch rows, which gate nothing
 
@@ -140,7 +142,7 @@ The offset is the error of vcap from the ideal line at code 0, and the gain erro
 
 ## Supply rejection and noise at the three codes
 
-The buffer's capacitors reach its high-impedance node through a common-gate device whose source is referenced to vss, so a ripple on vdd stays off vcap in both modes. The rows below give the rejection from vdd to vcap at code 512, with the code and mode lines following vdd as the level shifters' outputs do, and the quiet-mode noise at codes 0, 512 and 1023; each worst figure is over every corner and both loads (run A).
+In fast mode a ripple on vdd is rejected as the rows below give. In quiet mode the 50 pF Miller capacitor joins g1, the output device's gate, to out, so above the quiet loop's bandwidth a ripple on vdd reaches vcap almost whole, and the quiet-mode rejection rows are missed. The rows below give the rejection from vdd to vcap at code 512, with the code and mode lines following vdd as the level shifters' outputs do, and the quiet-mode noise at codes 0, 512 and 1023; each worst figure is over every corner and both loads (run A).
 
 | Figure | Limit | Worst | Where | Status |
 |---|---|---|---|---|
