@@ -48,12 +48,14 @@ error, and the main curves.
 
 ## Results
 
-Last run: `bash .ci/run` in a fresh clone of commit 25b5dfa (main's head) with an empty HOME, on
-8 cores, 2026-12-27 from 00:55 UTC: 4035 s wall (67.2 minutes; ceiling 60), 494 core-minutes
+Last run: `bash .ci/run` in a fresh clone of commit 5484708 (main's head) with an empty HOME, on
+8 cores, 2026-12-27 from 09:55 UTC: 3136 s wall (52.3 minutes; ceiling 60), 384 core-minutes
 (budget 360), exit status 0, velt SIGNOFF OPEN (the four blocks SIGNOFF PASS), every figure equal
-to 2b6baf6's; it differs from commit 2b6baf6 only in docs, a docstring and the datasheet script's
-row names. The rest of this paragraph, the tables and `doc/bench_times.md` are from the
-clean-clone run of 2b6baf6 (2026-12-26 from 23:47 UTC: 3909 s wall, 65.2 minutes, 477
+to 2b6baf6's; it differs from commit 2b6baf6 only in docs, comments, a docstring, the datasheet
+script's text and the about of mode_change_settle. The tables, the datasheet and
+`doc/bench_times.md` are from this run. Before it, a run of 25b5dfa (2026-12-27 from 00:55 UTC:
+4035 s, 67.2 minutes, 494 core-minutes, exit status 0) gave the same figures. The rest of this
+paragraph is from the clean-clone run of 2b6baf6 (2026-12-26 from 23:47 UTC: 3909 s wall, 65.2 minutes, 477
 core-minutes, exit status 0). The four drawn blocks' configurations passed (SIGNOFF PASS each);
 velt ended SIGNOFF OPEN, every failing item on `signoff/pending`: 32 of 39 spec items passed, and
 all six planted faults were caught, among them quiet_plate_tr (the quiet capacitor's plate on tr
@@ -130,7 +132,7 @@ velt (`signoff/velt.toml`):
 | output noise density at the load capacitor, code 512, quiet mode, 100 kHz, load 1 kohm and cload; the design's bar inside the row noise_100k | at most 45 | 42.572 | nV/rtHz | typ cload=50p | 34.089 | 42.572 | 2.428 | met on the schematic |
 | level-shifter outputs (b, bb, fast, fastb) not at the rail that the code and mode call for, once settled at the code and at its complement, with the mode line in both states; whole macro | at most 0 | 0 | count | typ code=0 | 0 | 0 | 0 | met on the schematic |
 | error of vcap from the ideal line at code 0, 2.5 us after rst_n falls with the code still on the pins (the latch clears to code 0 in fast mode); whole macro with its logic, 50 pF, read in each run of the function bench | at least -5, at most 5 | 1.8485 | LSB | fast_cold code=1023 | 1.4194 | 1.8485 | 3.151 | met on the schematic |
-| after a mode edge, settled, mid-step or after a full-scale hop, time until vcap stays within 1 LSB of its final value; case 0 to 2 fast to quiet settled at codes 0, 512, 1023, case 3 to 5 quiet to fast settled, case 6 and 7 mid-step; case 8 and 9 fast to quiet with a full-scale step up and down in the same latch event, case 10 and 11 fast to quiet 2.0 us after a full-scale step up and down in fast mode; one case a run through the latch, 50 pF through 1 kohm | at most 2 | 1.3117 | us | slow_cold case=9 | 0 | 1.3117 | 0.6883 | met on the schematic |
+| after a mode edge, settled, mid-step or after a full-scale hop, time until vcap stays within 1 LSB of its final value; case 0 to 2 fast to quiet settled at codes 0, 512, 1023, case 3 to 5 quiet to fast settled, case 6 and 7 mid-step; case 8 and 9 fast to quiet with a full-scale step up and down in the same latch event, case 10 and 11 fast to quiet 2.0 us after a full-scale step up and down in fast mode; one case a run through the latch, 50 pF through 1 kohm; every case starts from its start mode's operating point: the fast-to-quiet cases from fast mode's, with fw charged and the slew detector armed | at most 2 | 1.3117 | us | slow_cold case=9 | 0 | 1.3117 | 0.6883 | met on the schematic |
 | after a mode edge, every case of mode_change_settle: time until vcap stays within 1 LSB of its final value, at most 1.7 us, 0.3 us inside that row's 2 us | at most 1.7 | 1.3117 | us | slow_cold case=9 | 0 | 1.3117 | 0.3883 | met on the schematic |
 | largest distance of vcap from its final value (the final state's operating point) from 2 us after the mode edge to the record's end 4 us after it; cases 0 to 5 settled at codes 0, 512, 1023 in either direction, cases 10 and 11 fast to quiet 2.0 us after a full-scale hop; 50 pF through 1 kohm | at most 0.25 | 0.58479 | LSB | fast_cold case=0 | 3.1e-05 | 0.58479 | -0.3348 | missed on the schematic |
 | mode_change_settle's worst case (case 9, a full-scale step down with a fast-to-quiet edge in the same latch event) with mismatch: time until vcap stays within 1 LSB of its final value, every sample | at most 2 |  | us |  |  |  |  | not measured |
@@ -189,11 +191,15 @@ gstring_tap_dnl.
 - pm_inner (project row, the return ratio at the output device's gate, at least 50 deg): no
   figure, since the buffer signed off carries no loop-break probe (F81) and its return ratio
   there has a pole in the right half plane (F70). On `signoff/pending`.
-- CI time: the last clean-clone run took 67.2 minutes and 494 core-minutes against 60 minutes
-  and 360 core-minutes, the two before it, of the same figures, 65.2 minutes and 477, and 60.7
-  minutes and 455 core-minutes (`doc/bench_times.md`). The mode-change bench (148.7 core-minutes), the carry-DNL
-  bench (55.3, 120 runs that the locked row's 30 samples at four corners set) and the noise bench
-  (49.6, whose three noise analyses a run each solve their operating point on Sparse) lead.
+- CI time: the last clean-clone run took 52.3 minutes and 384 core-minutes against 60 minutes
+  and 360 core-minutes; the three before it, of the same work and figures, 67.2 minutes and 494,
+  65.2 minutes and 477, and 60.7 minutes and 455 core-minutes: the machine's speed varies by
+  ~30 % between runs (the carry-DNL bench's 120 identical runs took 36.7 core-minutes in the last
+  run against 55.3 in the run of 2b6baf6), and the core time is over its budget in every one
+  (`doc/bench_times.md`). The mode-change bench (125.2 core-minutes), the carry-DNL bench (36.7,
+  120 runs that the locked row's 30 samples at four corners set), the function bench (34.2) and
+  the noise bench (33.7, whose three noise analyses a run each solve their operating point on
+  Sparse) lead.
 - Stretch rows, which gate nothing: noise_integrated 31.86 uV at slow_hot (limit 30), and at the
   code ends noise_integrated_ends 41.66 uV (slow_hot, 10 pF);
   offset_sigma 3.157 mV at typ (limit 3); gate_stress and gate_drain_stress 3.6 V at fast_cold
