@@ -52,7 +52,8 @@ Last run: `bash .ci/run` in a fresh clone of commit 5484708 (main's head) with a
 8 cores, 2026-12-27 from 09:55 UTC: 3136 s wall (52.3 minutes; ceiling 60), 384 core-minutes
 (budget 360), exit status 0, velt SIGNOFF OPEN (the four blocks SIGNOFF PASS), every figure equal
 to 2b6baf6's; it differs from commit 2b6baf6 only in docs, comments, a docstring, the datasheet
-script's text and the about of mode_change_settle. The tables, the datasheet and
+script (its text, and a check of the power-up deck's times) with its tests, and the about of
+mode_change_settle. The tables, the datasheet and
 `doc/bench_times.md` are from this run. Before it, a run of 25b5dfa (2026-12-27 from 00:55 UTC:
 4035 s, 67.2 minutes, 494 core-minutes, exit status 0) gave the same figures. The rest of this
 paragraph is from the clean-clone run of 2b6baf6 (2026-12-26 from 23:47 UTC: 3909 s wall, 65.2 minutes, 477
