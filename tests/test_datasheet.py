@@ -142,6 +142,9 @@ def test_full_run_writes_rows_views_and_figures(tmp_path):
     # powerup: the greatest value of each log, and the worst corner of each order
     assert "| typ | 0.07 | 6 |" in text and "| slow_cold | 0.09 | 6.5 |" in text
     assert "it reaches 6.5 mA (slow_cold), against at most 0.09 mA (slow_cold)" in text
+    # and when vcap follows the code, with the power-up deck's times
+    assert "with vdd first (run A). vcap follows the code only once the start-up has ended: the row " \
+           "powerup_state reads it 58 us into its run" in text
     assert "At vdd 3.00 V (slow_cold) the stress bench finds a largest gate-source voltage of 3.6 V and a largest gate-drain voltage of 3.5 V" in text
 
     for png in ("transfer", "inl", "carry_dnl", "step", "phase_margin"):
@@ -488,14 +491,6 @@ def test_garbled_psrr_curve_fails(tmp_path, capsys):
     (run / "spec" / "psrr" / "typ" / "psrr_1_10p.dat").write_text("not a curve\n")
     status, _ = generate(tmp_path, run)
     assert status != 0
-
-
-def test_powerup_paragraph_says_when_vcap_follows_the_code(tmp_path):
-    status, out = generate(tmp_path, make_run(tmp_path, inl=True))
-    assert status == 0
-    text = (out / "datasheet.md").read_text()
-    assert "the row powerup_state reads it 58 us into its run" in text
-    assert "even while rst_n is held low" in text
 
 
 def test_powerup_sentence_fails_on_a_deck_with_other_times(tmp_path):
