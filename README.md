@@ -48,14 +48,15 @@ error, and the main curves.
 
 ## Results
 
-Last run: `bash .ci/run` in a fresh clone of commit 5484708 (main's head) with an empty HOME, on
-8 cores, 2026-12-27 from 09:55 UTC: 3136 s wall (52.3 minutes; ceiling 60), 384 core-minutes
-(budget 360), exit status 0, velt SIGNOFF OPEN (the four blocks SIGNOFF PASS), every figure equal
-to 2b6baf6's; it differs from commit 2b6baf6 only in docs, comments, a docstring, the datasheet
-script (its text, and a check of the power-up deck's times) with its tests, and the about of
-mode_change_settle. The tables, the datasheet and
-`doc/bench_times.md` are from this run. Before it, a run of 25b5dfa (2026-12-27 from 00:55 UTC:
-4035 s, 67.2 minutes, 494 core-minutes, exit status 0) gave the same figures. The rest of this
+Last run: `bash .ci/run` in a fresh clone of commit 82da52f (main's head) with an empty HOME, on
+8 cores, 2026-12-27 from 11:00 UTC: 3328 s wall (55.5 minutes; ceiling 60), 406 core-minutes
+(budget 360), exit status 0, velt SIGNOFF OPEN (the four blocks SIGNOFF PASS, all six planted
+faults caught), every figure equal to 2b6baf6's; it differs from commit 2b6baf6 only in docs,
+comments, a docstring, the datasheet script (its text, and a check of the power-up deck's times)
+with its tests, and the about of mode_change_settle. The tables, the datasheet and
+`doc/bench_times.md` are from this run. Before it, runs of 5484708 (2026-12-27 from 09:55 UTC:
+3136 s, 52.3 minutes, 384 core-minutes) and 25b5dfa (from 00:55 UTC: 4035 s, 67.2 minutes, 494
+core-minutes), both exit status 0, gave the same figures. The rest of this
 paragraph is from the clean-clone run of 2b6baf6 (2026-12-26 from 23:47 UTC: 3909 s wall, 65.2 minutes, 477
 core-minutes, exit status 0). The four drawn blocks' configurations passed (SIGNOFF PASS each);
 velt ended SIGNOFF OPEN, every failing item on `signoff/pending`: 32 of 39 spec items passed, and
@@ -192,15 +193,15 @@ gstring_tap_dnl.
 - pm_inner (project row, the return ratio at the output device's gate, at least 50 deg): no
   figure, since the buffer signed off carries no loop-break probe (F81) and its return ratio
   there has a pole in the right half plane (F70). On `signoff/pending`.
-- CI time: the last clean-clone run took 52.3 minutes and 384 core-minutes against 60 minutes
-  and 360 core-minutes; the three before it, of the same work and figures, 67.2 minutes and 494,
-  65.2 minutes and 477, and 60.7 minutes and 455 core-minutes: the machine's speed varies by
-  ~30 % between runs (the carry-DNL bench's 120 identical runs took 36.7 core-minutes in the last
-  run against 55.3 in the run of 2b6baf6), and the core time is over its budget in every one
-  (`doc/bench_times.md`). The mode-change bench (125.2 core-minutes), the carry-DNL bench (36.7,
-  120 runs that the locked row's 30 samples at four corners set), the function bench (34.2) and
-  the noise bench (33.7, whose three noise analyses a run each solve their operating point on
-  Sparse) lead.
+- CI time: the last clean-clone run (of 82da52f) took 55.5 minutes and 406 core-minutes against
+  60 minutes and 360 core-minutes; the four before it, of the same work and figures, 52.3 minutes
+  and 384 (5484708), 67.2 and 494 (25b5dfa), 65.2 and 477 (2b6baf6), and 60.7 minutes and 455
+  core-minutes (2265b6c): the machine's speed varies by ~30 % between runs (the carry-DNL bench's
+  120 identical runs took 36.7 core-minutes in the run of 5484708, 44.6 in the last, 55.3 in the
+  run of 2b6baf6), and the core time is over its budget in every one (`doc/bench_times.md`). The
+  mode-change bench (127.7 core-minutes in the last run), the carry-DNL bench (44.6, 120 runs that
+  the locked row's 30 samples at four corners set), the noise bench (38.6, whose three noise
+  analyses a run each solve their operating point on Sparse) and the function bench (32.5) lead.
 - Stretch rows, which gate nothing: noise_integrated 31.86 uV at slow_hot (limit 30), and at the
   code ends noise_integrated_ends 41.66 uV (slow_hot, 10 pF);
   offset_sigma 3.157 mV at typ (limit 3); gate_stress and gate_drain_stress 3.6 V at fast_cold
