@@ -24,7 +24,8 @@ BLOCKS := core gstring dec6 comp
 
 # draw the blocks and measure their two kit rules, run the extractors' tests, then every
 # configuration in signoff/: the four drawn blocks' at once (each in its own build folder, its
-# output printed whole after all four end, a block's exit status kept), then velt's
+# output printed whole after all four end, a block's exit status kept), then velt's; the output
+# ends with each configuration's exit status and verdict line, and every failed item not open
 test: deps rules ctrl-netlist model
 	$(PYTHON) -m pytest -q tests
 	status=0; mkdir -p build/test; rm -f build/test/*.log build/test/*.status; \
@@ -36,8 +37,14 @@ test: deps rules ctrl-netlist model
 	  cat build/test/$$block.log; \
 	  [ "$$(cat build/test/$$block.status)" = 0 ] || status=1; \
 	done; \
-	$(SIGNOFF) run $(CONFIG) || status=1; \
+	{ $(SIGNOFF) run $(CONFIG) 2>&1; echo $$? > build/test/velt.status; } | tee build/test/velt.log; \
+	[ "$$(cat build/test/velt.status)" = 0 ] || status=1; \
 	echo "== signoff/pending: what is not met or not built"; cat signoff/pending; \
+	echo "== each configuration's exit status and last line"; \
+	for name in $(BLOCKS) velt; do \
+	  echo "$$name: exit $$(cat build/test/$$name.status), $$(tail -n 1 build/test/$$name.log)"; \
+	  grep -E '^ +(error|fail) ' build/test/$$name.log | grep -v '\[open: ' || true; \
+	done; \
 	exit $$status
 
 # the drawn blocks: layout/BLOCK.py draws build/layout/BLOCK.gds; signoff's DRC, LVS and

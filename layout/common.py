@@ -8,6 +8,7 @@ horizontal tracks, Metal3 runs vertical links.
 import os
 import subprocess
 import sys
+import tempfile
 
 import gdstk
 
@@ -57,7 +58,11 @@ def pcell(name, **params):
     python = os.environ.get("PYTHON_EXE", "python3")
     args = [python, os.path.join(HERE, "pcell.py"), name, path]
     args += [f"{k}={v}" for k, v in params.items()]
-    subprocess.run(args, check=True)
+    # the kit's PCell library writes each preprocessed module to one fixed name in the temporary
+    # folder and removes it after loading, so two drawings at once (core's and gstring's planted
+    # faults in make test) can remove each other's file: each PCell process gets a folder of its own
+    with tempfile.TemporaryDirectory(prefix="velt-pcell-") as tmp:
+        subprocess.run(args, check=True, env=dict(os.environ, TMPDIR=tmp))
     found = [c for c in gdstk.read_gds(path).cells if c.name == key]
     if not found:
         sys.exit(f"common.py: {path} holds no cell {key}")

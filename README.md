@@ -86,7 +86,8 @@ on copies of the 2265b6c run's folders), and was not taken.
 The run is pytest on the extractors and scripts, `make rules` on the four drawn blocks, the
 latch's synthesis and the model's compilation, then `signoff run` on each configuration in
 `signoff/`: the four drawn blocks' at once, each printed whole when all four have ended, then
-velt's. Only SIGNOFF PASS is signed off. Each planted fault of velt names a row at typ that
+velt's; the output ends with each configuration's exit status, its last line and every failed
+item that is not open. Only SIGNOFF PASS is signed off. Each planted fault of velt names a row at typ that
 shares one run (two for model_midcode_typ) with its parent row (noise_typ, pm_typ,
 comp_residue_typ, psrr_fast_10k_typ, model_midcode_typ), so that the fault stage reruns that
 run alone and not the parent's every corner.
@@ -275,7 +276,9 @@ drawing functions of `layout/common.py`), each signed off alone by `signoff/NAME
 kit's KLayout DRC deck, LVS by Magic and netgen against its schematic, the capacitance
 extraction, and one row on the block alone), and each simulated from its extraction
 (capacitance only) in every bench of velt that holds it. The scripts place the kit's PCells
-(layout/pcell.py runs one PCell a process under the kit's KLayout Python) and draw the wires,
+(layout/pcell.py runs one PCell a process under the kit's KLayout Python, each with a temporary
+folder of its own, as the kit's PCell library writes its modules to fixed names there, F85) and
+draw the wires,
 contacts, ties and port labels with gdstk; `make layout` writes `build/layout/NAME.gds`, which is
 never committed. `make drc`, `make lvs` and `make pex` run signoff's checks of every block; `make
 rules` runs the project's own measure of two kit rules (`scripts/rules.py`: LU.b, every part of
@@ -402,7 +405,8 @@ extracted.
 
 Pass the tests (pytest on the extractors and scripts, `make rules` on the four drawn blocks, the
 latch's netlist and the model, then `signoff run` on `signoff/core.toml`, `gstring.toml`,
-`dec6.toml` and `comp.toml` at once and on `velt.toml`, then the list of what is not met):
+`dec6.toml` and `comp.toml` at once and on `velt.toml`, then the list of what is not met and
+each configuration's exit status):
 
     make test
 

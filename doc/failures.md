@@ -1244,3 +1244,21 @@ below are those whose record survives, and each names where it was seen and in w
   no noise parameter; the deck took 110 s of a modelmatch run's 196 s at typ in the clean-clone
   run of 1e63c97). The noise fit runs in `make params` (model/params.py) with its check as it
   was; it has not been run at fast_cold sample 3.
+
+## F85: a planted fault's drawing stopped when core's and gstring's were drawn at once
+
+- What failed: the submitted CI run of commit f64e301 (2026-12-27) exited 2 with velt SIGNOFF
+  OPEN, so one of the four drawn blocks' configurations had failed; the part of its output that
+  was kept did not say which. Four and six rounds of the four blocks' sign-offs at once in a clean
+  clone (`signoff run signoff/BLOCK.toml` for core, gstring, dec6 and comp together, as make test runs them, 2026-12-27) failed in two rounds: gstring's fault gstring_unit_long and
+  core's fault layout_tap_short, each "the fault's build failed", layout/core.py stopping in the
+  kit's PCell library on "No such file or directory: '/tmp/via_stack_code_pre.py'".
+- Cause: the kit's PCell library writes each preprocessed module to one fixed name in the
+  temporary folder and removes it after loading; make test runs the four blocks' sign-offs at
+  once, and core's and gstring's faults redraw their layouts at the same time, so one process
+  removed the other's file. Six drawings of gstring at once failed once in six.
+- Fix: layout/common.py runs each PCell process with a temporary folder of its own (TMPDIR), so
+  the kit's files can't meet (tests/test_layout_common.py). 24 drawings of gstring, eight at a
+  time, and eight rounds of the four blocks' sign-offs at once all passed, the drawn polygons equal
+  to those of the old script. make test now ends with each configuration's exit status, last line
+  and every failed item that is not open, so that a kept tail of the output names the failure.
