@@ -37,7 +37,10 @@ def test_each_pcell_process_has_its_own_temporary_folder(tmp_path, monkeypatch):
 
 
 def test_pcells_drawn_at_once(tmp_path):
-    """Six drawings of the same PCell at once, each in a process of its own as make test's faults are."""
+    """Six drawings of the same PCell at once, each in a process of its own as make test's faults are.
+
+    The old script passed this case too in the run that tried it (the collision fires about once
+    in six such drawings), so the case above, not this one, is the one that fails without the fix."""
     code = ("import sys; sys.path.insert(0, {layout!r}); import common; "
             "common.start('lib', 'top', sys.argv[1]); common.place(common.pcell('ntap1', w='1u', l='5u'), 0, 0); "
             "common.write()")

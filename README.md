@@ -48,7 +48,7 @@ error, and the main curves.
 
 ## Results
 
-Last run: `bash .ci/run` in a fresh clone of commit 0b05b86 (main's head) with an empty HOME and
+Last run: `bash .ci/run` in a fresh clone of commit 0b05b86 (main's head when it ran) with an empty HOME and
 CI=true, on 8 cores, 2026-12-27 from 14:08 UTC: 2815 s wall (46.9 minutes; ceiling 60), 346
 core-minutes (budget 360), exit status 0, velt SIGNOFF OPEN (the four blocks SIGNOFF PASS, all six
 planted faults caught), every figure equal to 2b6baf6's. The tables, the datasheet and
@@ -208,7 +208,10 @@ gstring_tap_dnl.
   last (`doc/bench_times.md`), so it is not met. The mode-change bench (107.2 core-minutes in the
   last run), the carry-DNL bench (42.8, 120 runs that the locked row's 30 samples at four corners
   set), the noise bench (31.9, whose three noise analyses a run each solve their operating point
-  on Sparse) and the function bench (25.6) lead.
+  on Sparse) and the function bench (25.6) lead. On `signoff/pending` (ci_core_minutes), with the
+  runs that exceed twice their bench's median in that run (bench_run_spread, design review R22):
+  transfer at typ code 64 (154 s, median 33 s) and modelmatch at fast_cold sample 3 (325 s,
+  median 77 s).
 - Stretch rows, which gate nothing: noise_integrated 31.86 uV at slow_hot (limit 30), and at the
   code ends noise_integrated_ends 41.66 uV (slow_hot, 10 pF);
   offset_sigma 3.157 mV at typ (limit 3); gate_stress and gate_drain_stress 3.6 V at fast_cold
