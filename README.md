@@ -48,20 +48,22 @@ error, and the main curves.
 
 ## Results
 
-Last run: `bash .ci/run` in a fresh clone of commit 0b05b86 (main's head when it ran) with an empty HOME and
-CI=true, on 8 cores, 2026-12-27 from 14:08 UTC: 2815 s wall (46.9 minutes; ceiling 60), 346
-core-minutes (budget 360), exit status 0, velt SIGNOFF OPEN (the four blocks SIGNOFF PASS, all six
-planted faults caught), every figure equal to 2b6baf6's. The tables, the datasheet and
-`doc/bench_times.md` are from this run. The CI run of f64e301 on its landing exited 2 with velt
-SIGNOFF OPEN: a drawn block's configuration had failed, which the printed tail did not name. Rounds
-of the four blocks' sign-offs at once failed twice in ten on a planted fault's drawing, as core's
-and gstring's faults draw at once and the kit's PCell library shares fixed file names in the
-temporary folder (F85); each PCell now runs with a temporary folder of its own, and make test ends
-with each configuration's exit status. Commit 0b05b86 differs from 2b6baf6 only in that, docs,
-comments, a docstring, the datasheet script with its tests, and the about of mode_change_settle.
-Before it, runs of 82da52f (from 11:00 UTC: 3328 s, 55.5 minutes, 406 core-minutes), 5484708
-(from 09:55 UTC: 3136 s, 52.3 minutes, 384 core-minutes) and 25b5dfa (from 00:55 UTC: 4035 s,
-67.2 minutes, 494 core-minutes), each exit status 0 in a fresh clone, gave the same figures. The rest of this
+Last run: `bash .ci/run` in a fresh clone of commit bb4b2b4 (main's head when it ran) with an
+empty HOME and CI=true, on 8 cores, 2026-12-27 from 15:00 UTC: 2426 s wall (40.4 minutes; ceiling
+60), 296 core-minutes (budget 360), exit status 0, velt SIGNOFF OPEN (the four blocks SIGNOFF
+PASS, all six planted faults caught), every figure equal to 2b6baf6's. The tables, the datasheet
+and `doc/bench_times.md` are from this run. The CI run of f64e301 on its landing exited 2 with
+velt SIGNOFF OPEN: a drawn block's configuration had failed, which the printed tail did not name.
+Rounds of the four blocks' sign-offs at once failed twice in ten on a planted fault's drawing, as
+core's and gstring's faults draw at once and the kit's PCell library shares fixed file names in
+the temporary folder (F85); each PCell now runs with a temporary folder of its own, and make test
+ends with each configuration's exit status. Commit bb4b2b4 differs from 2b6baf6 only in that,
+docs, comments, a docstring, two project rows of `signoff/pending`, the datasheet script with its
+tests, and the about of mode_change_settle. Before it, runs of 0b05b86 (from 14:08 UTC: 2815 s,
+46.9 minutes, 346 core-minutes), 82da52f (from 11:00 UTC: 3328 s, 55.5 minutes, 406
+core-minutes), 5484708 (from 09:55 UTC: 3136 s, 52.3 minutes, 384 core-minutes) and 25b5dfa
+(from 00:55 UTC: 4035 s, 67.2 minutes, 494 core-minutes), each exit status 0 in a fresh clone,
+gave the same figures. The rest of this
 paragraph is from the clean-clone run of 2b6baf6 (2026-12-26 from 23:47 UTC: 3909 s wall, 65.2 minutes, 477
 core-minutes, exit status 0). The four drawn blocks' configurations passed (SIGNOFF PASS each);
 velt ended SIGNOFF OPEN, every failing item on `signoff/pending`: 32 of 39 spec items passed, and
@@ -199,19 +201,19 @@ gstring_tap_dnl.
 - pm_inner (project row, the return ratio at the output device's gate, at least 50 deg): no
   figure, since the buffer signed off carries no loop-break probe (F81) and its return ratio
   there has a pole in the right half plane (F70). On `signoff/pending`.
-- CI time: the last clean-clone run (of 0b05b86) took 46.9 minutes and 346 core-minutes against
-  60 minutes and 360 core-minutes; the five before it, of the same work and figures, 55.5 minutes
-  and 406 (82da52f), 52.3 and 384 (5484708), 67.2 and 494 (25b5dfa), 65.2 and 477 (2b6baf6), and
-  60.7 minutes and 455 core-minutes (2265b6c): the machine's speed varies by ~30 % between runs
-  (the carry-DNL bench's 120 identical runs took 36.7 core-minutes in the run of 5484708, 42.8 in
-  the last, 55.3 in the run of 2b6baf6), and the core time is over its budget in every one but the
-  last (`doc/bench_times.md`), so it is not met. The mode-change bench (107.2 core-minutes in the
-  last run), the carry-DNL bench (42.8, 120 runs that the locked row's 30 samples at four corners
-  set), the noise bench (31.9, whose three noise analyses a run each solve their operating point
-  on Sparse) and the function bench (25.6) lead. On `signoff/pending` (ci_core_minutes), with the
-  runs that exceed twice their bench's median in that run (bench_run_spread, design review R22):
-  transfer at typ code 64 (154 s, median 33 s) and modelmatch at fast_cold sample 3 (325 s,
-  median 77 s).
+- CI time: the last clean-clone run (of bb4b2b4) took 40.4 minutes and 296 core-minutes against
+  60 minutes and 360 core-minutes; the six before it, of the same work and figures, 46.9 minutes
+  and 346 (0b05b86), 55.5 and 406 (82da52f), 52.3 and 384 (5484708), 67.2 and 494 (25b5dfa), 65.2
+  and 477 (2b6baf6), and 60.7 minutes and 455 core-minutes (2265b6c): the machine's speed varies
+  by up to ~40 % between runs (the carry-DNL bench's 120 identical runs took 32.6 core-minutes in
+  the last run, 36.7 in the run of 5484708, 55.3 in the run of 2b6baf6), and the core time is over
+  its budget in five of the seven, so it is not held (`doc/bench_times.md`). The mode-change bench
+  (93.3 core-minutes in the last run), the carry-DNL bench (32.6, 120 runs that the locked row's 30
+  samples at four corners set), the function bench (25.1) and the noise bench (24.7, whose three
+  noise analyses a run each solve their operating point on Sparse) lead. On `signoff/pending`
+  (ci_core_minutes), with the runs that exceed twice their bench's median in that run
+  (bench_run_spread, design review R22): transfer at typ code 64 (130 s, median 31 s) and
+  modelmatch at fast_cold sample 3 (235 s, median 61 s).
 - Stretch rows, which gate nothing: noise_integrated 31.86 uV at slow_hot (limit 30), and at the
   code ends noise_integrated_ends 41.66 uV (slow_hot, 10 pF);
   offset_sigma 3.157 mV at typ (limit 3); gate_stress and gate_drain_stress 3.6 V at fast_cold
